@@ -1,0 +1,36 @@
+# Ondalo: netlists, simulation and tests
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := term gatenet dac buffer
+NETLISTS := $(CELLS:%=build/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlist sim test signoff clean
+.NOTPARALLEL:
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, and CI may run with an empty HOME, so it gets one of its own.
+# Runs that start in the same second can fail, hence one cell at a time and undo kept in memory.
+# With PDK set, the kit's xschemrc sources its GUI menus and the batch run loses every symbol.
+build/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/home/.xschem
+	env -u PDK HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbols in $@"; rm -f $@; exit 1; }
+
+sim: netlist
+	signoff sim signoff/ondalo.toml sparam --corner tt
+	$(PYTHON) -m ondalo.table build/signoff/ondalo.sim.sparam/spec/sparam
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/ondalo.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+Ondalo termination: parallel resistance at 90 GHz with the drain inductors, every code
+.param vdd=3.3 vref=1.2
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+.include ../spice/ondalo_core.sp
+.include ../spice/ind_drain.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+
+* code bits through 1 kohm
+vb0 s0 0 {vdd*bit0}
+vb1 s1 0 {vdd*bit1}
+vb2 s2 0 {vdd*bit2}
+vb3 s3 0 {vdd*bit3}
+rb0 s0 b0 1k
+rb1 s1 b1 1k
+rb2 s2 b2 1k
+rb3 s3 b3 1k
+
+xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
+xla da 0 ind_drain l=220p
+xlb db 0 ind_drain l=220p
+ida 0 da dc 0 ac 1
+idb 0 db dc 0 ac 1
+
+* Both drains are driven at once. They meet only through the 1 pF on ctl,
+* which is 2 ohm at 90 GHz, so neither loads the other's reading.
+* The bare channel is 1/gds of each device at its operating point (drain at 0 V).
+.control
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$k
+  reset
+  op
+  let value = 1/@n.xcore.xterm.xma.nsg13_lv_nmos[gds]
+  set channel_a = "$&value"
+  let value = 1/@n.xcore.xterm.xmb.nsg13_lv_nmos[gds]
+  set channel_b = "$&value"
+  ac lin 1 90e9 90e9
+  let value = 1/real(1/v(da))
+  set parallel_a = "$&value"
+  let value = 1/real(1/v(db))
+  set parallel_b = "$&value"
+  echo "code $k: 1/Re(Y) $parallel_a $parallel_b ohm, bare channel $channel_a $channel_b ohm"
+  destroy all
+end
+
+* code 15 is the last one through the loop
+let pair = vector(2)
+let pair[0] = $parallel_a
+let pair[1] = $parallel_b
+let r_code15_ohm = vecmin(pair)
+let pair[0] = $channel_a
+let pair[1] = $channel_b
+let r_channel15_ohm = vecmin(pair)
+print r_code15_ohm r_channel15_ohm
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Ondalo Through-Load element: measurement code and error model."""

@@ -1,0 +1,7 @@
+* Ondalo drain inductor, lumped model
+
+* The series resistance sets the quality factor q at f0 and stays fixed with frequency.
+.subckt ind_drain a b l=150p q=15 f0=90e9
+l_main a mid {l}
+r_loss mid b {6.283185307179586*f0*l/q}
+.ends

@@ -1,0 +1,16 @@
+* ondalo: coupler, drain inductors and the core
+
+.include ondalo_core.sp
+.include coupler.sp
+.include ind_drain.sp
+
+* Coupler port I is p1 and its isolated port IV is p2, so p2 sees only
+* what the two terminations reflect (plus the coupler's own leak).
+.subckt ondalo p1 p2 vdd vss vref b0 b1 b2 b3
+xcore vdd vss vref b0 b1 b2 b3 da db ondalo_core
+xcoupler p1 da db p2 coupler
+
+* 220 pH resonates about 14 fF of drain in cutoff at 90 GHz
+xla da vss ind_drain l=220p
+xlb db vss ind_drain l=220p
+.ends ondalo
