@@ -22,8 +22,8 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=220p
-xlb db 0 ind_drain l=220p
+xla da 0 ind_drain l=290p
+xlb db 0 ind_drain l=290p
 
 * Every run starts from all nodes at 0 V (uic), which is the zero-current state of
 * the buffer bias. The 10 ms ramp gives the bias only picoamps of capacitive kick.

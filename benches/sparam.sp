@@ -31,7 +31,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset
   sp lin 21 80e9 100e9
-  wrdata sparam_code$k.txt s_1_1 s_2_1 s_1_2 s_2_2
+  wrdata sparam_code{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
   destroy all
 end
 .endc

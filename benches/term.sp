@@ -21,8 +21,8 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=220p
-xlb db 0 ind_drain l=220p
+xla da 0 ind_drain l=290p
+xlb db 0 ind_drain l=290p
 ida 0 da dc 0 ac 1
 idb 0 db dc 0 ac 1
 
@@ -30,6 +30,18 @@ idb 0 db dc 0 ac 1
 * which is 2 ohm at 90 GHz, so neither loads the other's reading.
 * The bare channel is 1/gds of each device at its operating point (drain at 0 V).
 .control
+* drain capacitance in cutoff: what is left of Im(Y) once the inductor model is taken out
+alterparam code=0
+reset
+ac lin 1 90e9 90e9
+let omega = 2*pi*90e9
+let inductor = 1/(omega*290e-12/15 + j(omega*290e-12))
+let value = 1e15*imag(1/v(da) - inductor)/omega
+set drain_a = "$&value"
+let value = 1e15*imag(1/v(db) - inductor)/omega
+echo "code 0: drain capacitance $drain_a and $&value fF"
+destroy all
+
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset

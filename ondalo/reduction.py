@@ -13,14 +13,27 @@ EXTERNAL = [0, 3]
 INTERNAL = [1, 2]
 
 
-def ideal_coupler(coupling_db=3.0103):
-    """A lossless backward coupler, quadrature, perfectly matched and isolated."""
-    coupled = 10 ** (-coupling_db / 20)
-    direct = -1j * np.sqrt(1 - coupled**2)
+def coupled_line(theta, coupling_db=10 * np.log10(2)):
+    """A lossless, matched backward coupled-line coupler of electrical length theta.
+
+    The usual TEM result with Z0 the geometric mean of the mode impedances.
+    At a quarter-wave (theta = pi/2) the coupled wave has the full coupling
+    and the direct wave lags it by 90 degrees.
+    """
+    coupling = 10 ** (-coupling_db / 20)
+    straight = np.sqrt(1 - coupling**2)
+    denominator = straight * np.cos(theta) + 1j * np.sin(theta)
+    coupled = 1j * coupling * np.sin(theta) / denominator
+    direct = straight / denominator
     s = np.zeros((4, 4), complex)
     for a, b, value in ((0, 1, coupled), (0, 2, direct), (1, 3, direct), (2, 3, coupled)):
         s[a, b] = s[b, a] = value
     return s
+
+
+def ideal_coupler(coupling_db=10 * np.log10(2)):
+    """The coupled-line coupler at its quarter-wave frequency."""
+    return coupled_line(np.pi / 2, coupling_db)
 
 
 def reflection(impedance, reference=50.0):

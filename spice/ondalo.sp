@@ -10,7 +10,7 @@
 xcore vdd vss vref b0 b1 b2 b3 da db ondalo_core
 xcoupler p1 da db p2 coupler
 
-* 220 pH resonates about 14 fF of drain in cutoff at 90 GHz
-xla da vss ind_drain l=220p
-xlb db vss ind_drain l=220p
+* 290 pH resonates about 11 fF of drain in cutoff at 90 GHz (term bench, tt)
+xla da vss ind_drain l=290p
+xlb db vss ind_drain l=290p
 .ends ondalo

@@ -1,0 +1,35 @@
+Ondalo 1-dB compression at 90 GHz, code 0, by transient
+.param vdd=3.3 vref=1.2
+.param pin=-20
+.include ../spice/ondalo.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+
+* code 0, bits held low through 1 kohm
+rb0 b0 0 1k
+rb1 b1 0 1k
+rb2 b2 0 1k
+rb3 b3 0 1k
+
+* 50 ohm generator, available power pin in dBm
+vgen gen 0 dc 0 sin(0 {sqrt(400*1e-3*pow(10, pin/10))} 90e9)
+rgen gen p1 50
+xdut p1 p2 vdd 0 vref b0 b1 b2 b3 ondalo
+rload p2 0 50
+
+* 300 ps is 27 periods, so the drain tanks (loaded Q under 15) have settled
+* well before the last five periods that the post script reads.
+.control
+set wr_singlescale
+set wr_vecnames
+foreach p -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10
+  alterparam pin=$p
+  reset
+  tran 0.1p 300p 0 0.1p
+  wrdata compress_p{$p}.txt v(p2)
+  destroy all
+end
+.endc
+.end
