@@ -5,7 +5,7 @@ CELLS := term gatenet dac buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test check clean
 .NOTPARALLEL:
 
 all: netlist
@@ -22,15 +22,24 @@ build/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbols in $@"; rm -f $@; exit 1; }
 
-sim: netlist
-	signoff sim signoff/ondalo.toml sparam --corner tt
-	$(PYTHON) -m ondalo.table build/signoff/ondalo.sim.sparam/spec/sparam
+# Python packages of the post scripts and tests
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
-test: netlist
+sim: netlist build/python.stamp
+	signoff sim signoff/ondalo.toml sparam --corner tt
+	SIGNOFF_DIR=build/signoff/ondalo.sim.sparam/spec/sparam/tt $(PYTHON) -m ondalo.sparam
+
+test: netlist build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+# CI's command: tests, the whole sign-off run, then what is still open
+check: test
 	signoff run signoff/ondalo.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -22,11 +22,11 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=290p
-xlb db 0 ind_drain l=290p
+xla da 0 ind_drain l=210p
+xlb db 0 ind_drain l=210p
 
-* Every run starts from all nodes at 0 V (uic), which is the zero-current state of
-* the buffer bias. The 10 ms ramp gives the bias only picoamps of capacitive kick.
+* Every run starts from all nodes at 0 V (uic). The 10 ms ramps give only picoamps
+* of capacitive kick, so the buffer must start from its bias resistor alone.
 .control
 foreach order 0 1
   foreach k 0 8 15
@@ -57,7 +57,8 @@ foreach order 0 1
     alterparam code=$k
     alterparam ramp=10m
     reset
-    tran 1u 20.1m 0 2u uic
+    * a 2 us step stops with "timestep too small" while vref ramps (tt, code 8)
+    tran 1u 20.1m 0 0.5u uic
     meas tran ga_high max v(xcore.ga)
     meas tran gb_high max v(xcore.gb)
     meas tran ga_low min v(xcore.ga)
