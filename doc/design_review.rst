@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it. Each finding below names the case that failed on the plan, how serious it was, what was changed, and the bench, row or test that now covers it. Figures marked tt come from ``signoff sim signoff/ondalo.toml BENCH --corner tt`` on the schematic; the other corners come from the sign-off run of CI, which runs every bench at all five corners.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code 15 window. At 160 ohm at slow_hot the leak in its worst phase leaves code 15 at -6.3 dB at 100 GHz, above the -7 dB limit. The ceiling is about 128 ohm, and a 2.5 times channel spread leaves no room for it.
+     - high
+     - An rppd resistor in each source, sized from the bare channel measured at five corners. The term bench measured a spread of only 1.37 times (36.8 ohm at fast_cold to 50.4 ohm at slow_hot, W 16u), so rppd is 25 ohm and keeps fast_cold clear of 55 ohm. The choice is noted in the term schematic.
+     - term bench at every corner, printing r_channel15_ohm beside r_code15_ohm (64.0 ohm at tt); row s21_code15
+   * - 2
+     - Typical code 15. A 53 ohm floor with the spread split evenly puts tt at about 84 ohm and code 15 at -12.0 to -11.5 dB at 90 GHz.
+     - high
+     - Same spread compression. Code 15 is 64 ohm at tt.
+     - rows s21_code15_90_tt and s21_code15_90_stretch (-17.0 dB at tt)
+   * - 3
+     - On-resistance floor. Re(Z) with the inductor reads 49 to 51 ohm for a 53 ohm channel.
+     - medium
+     - The figure is the parallel resistance 1/Re(Y) at 90 GHz with the inductor.
+     - row ron_code15
+   * - 4
+     - Leak null below code 12. Equal steps at tt put codes 11 and 12 past the null at fast_cold, a rise of up to 20 dB.
+     - medium
+     - Taps were chosen from a sweep of the gate voltage at all five corners. |S21| falls all the way to vref at every corner (to -17.9 dB at fast_cold), so the null is never reached.
+     - rows rise_max (every corner) and rise_max_mismatch (20 samples)
+   * - 5
+     - Code 0 budget. 15 to 30 fF of drain and a series-R inductor give 2.4 to 3.0 dB at 80 GHz.
+     - medium
+     - Drain in cutoff is 15.0 fF with wiring (10.85 fF device and leaf wiring, 4 fF core wiring), stated in the term schematic and printed by the term bench. Code 0 loss is 1.31 dB at tt.
+     - row il_code0 at every corner
+   * - 6
+     - Phase-margin bench. With the loop open at DC, 87 dB of gain puts any offset on a rail and there is no crossing.
+     - medium
+     - The loop bench breaks the loop for AC only, with a series source in the feedback wire, prints tap_error_mv and prints an error, not a margin, where no crossing exists.
+     - row pm; the loop bench's own error line
+   * - 7
+     - Model. Equations (9) and (10) assume an ideal coupler, and an RC fitted with the inductor counts it twice.
+     - medium
+     - Not built yet. The reduction with a full four-port and unequal terminations is in ``ondalo/reduction.py`` with its tests; the model and its bench are listed in signoff/pending.
+     - rows model_low and model_high (pending); tests/test_reduction.py
+   * - 8
+     - Coupler loss slope. A ladder with plain series R was expected to give a flat loss.
+     - medium
+     - Skin-effect R-L branches in each section. In this eight-section ladder a plain series R already gives nearly a square-root law, because odd-mode standing waves grow with frequency, so the skin branch carries only 1.2 % of the resistance at 90 GHz.
+     - tests/test_models.py at 80, 90 and 100 GHz
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Start-up on a slow supply. A 1 us ramp kicks a self-biased loop out of its zero-current state through 50 fF, but a 10 ms ramp gives only 15 pA, so start-up is not shown.
+     - medium
+     - The buffer bias is a resistor-referenced branch (1.71 Mohm rhigh between two diodes) with no zero-current state. The powerup bench adds 10 ms ramps in both supply orders at codes 8 and 15, from all nodes at 0 V (uic), and start_error_mv is judged over every ramp.
+     - row start_up at every corner (0.027 mV at tt on every ramp)
+   * - 10
+     - RF rows without core wiring. 4 fF of wiring on each drain moves code 15 at 100 GHz from -7.0 to about -6.4 dB at slow_hot, and the leaf-only runs would not show it.
+     - medium
+     - ``spice/ondalo_core.sp`` carries estimated inter-leaf wiring (4 fF on each drain, 1 to 2 fF on ga, gb, ctl and tap), and the drain inductor was retuned from 290 to 210 pH for the 15 fF total. The drawn core with its own layout key is not built yet and stands in signoff/pending.
+     - every RF row on the estimated core; core_layout in signoff/pending
