@@ -19,12 +19,12 @@ Findings on the plan
      - Code 15 window. At 160 ohm at slow_hot the leak in its worst phase leaves code 15 at -6.3 dB at 100 GHz, above the -7 dB limit. The ceiling is about 128 ohm, and a 2.5 times channel spread leaves no room for it.
      - high
      - An rppd resistor in each source, sized from the bare channel measured at five corners. The term bench measured a spread of only 1.37 times (36.8 ohm at fast_cold to 50.4 ohm at slow_hot, W 16u), so rppd is 25 ohm and keeps fast_cold clear of 55 ohm. The choice is noted in the term schematic.
-     - term bench at every corner, printing r_channel15_ohm beside r_code15_ohm (64.0 ohm at tt); row s21_code15
+     - term bench at every corner, printing r_channel15_ohm beside r_code15_ohm (58.4 ohm at fast_cold to 74.0 ohm at slow_hot); row s21_code15
    * - 2
      - Typical code 15. A 53 ohm floor with the spread split evenly puts tt at about 84 ohm and code 15 at -12.0 to -11.5 dB at 90 GHz.
      - high
      - Same spread compression. Code 15 is 64 ohm at tt.
-     - rows s21_code15_90_tt and s21_code15_90_stretch (-17.0 dB at tt)
+     - rows s21_code15_90_tt and s21_code15_90_stretch (-17.0 dB at tt); row s21_code15 (-13.5 dB worst, slow_hot)
    * - 3
      - On-resistance floor. Re(Z) with the inductor reads 49 to 51 ohm for a 53 ohm channel.
      - medium
@@ -33,7 +33,7 @@ Findings on the plan
    * - 4
      - Leak null below code 12. Equal steps at tt put codes 11 and 12 past the null at fast_cold, a rise of up to 20 dB.
      - medium
-     - Taps were chosen from a sweep of the gate voltage at all five corners. |S21| falls all the way to vref at every corner (to -17.9 dB at fast_cold), so the null is never reached.
+     - Taps were chosen from a sweep of the gate voltage at all five corners. |S21| falls at every step up to vref at every corner, so the null is never reached. The largest rise over codes 0 to 12 is -0.165 dB (slow_cold).
      - rows rise_max (every corner) and rise_max_mismatch (20 samples)
    * - 5
      - Code 0 budget. 15 to 30 fF of drain and a series-R inductor give 2.4 to 3.0 dB at 80 GHz.
@@ -72,7 +72,7 @@ Cases from the second review
      - Start-up on a slow supply. A 1 us ramp kicks a self-biased loop out of its zero-current state through 50 fF, but a 10 ms ramp gives only 15 pA, so start-up is not shown.
      - medium
      - The buffer bias is a resistor-referenced branch (1.71 Mohm rhigh between two diodes) with no zero-current state. The powerup bench adds 10 ms ramps in both supply orders at codes 8 and 15, from all nodes at 0 V (uic), and start_error_mv is judged over every ramp.
-     - row start_up at every corner (0.027 mV at tt on every ramp)
+     - row start_up at every corner (at most 0.037 mV, fast_hot)
    * - 10
      - RF rows without core wiring. 4 fF of wiring on each drain moves code 15 at 100 GHz from -7.0 to about -6.4 dB at slow_hot, and the leaf-only runs would not show it.
      - medium

@@ -34,7 +34,29 @@ vdd is 3.0 to 3.6 V, vref is 1.2 V, and the code bits are pins at vdd levels. Co
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet), taken from the sign-off run of `.ci/run` on 2026-12-22 over the five corners of the specification (tt, slow_hot, slow_cold, fast_cold, fast_hot) and 20 mismatch samples at tt. The worst value is given with its corner.
+
+| Figure | Limit | Worst | Corner |
+|---|---|---|---|
+| Range at 90 GHz, code 0 to 15 | at least 9 dB at tt | 15.88 dB | tt |
+| Range at 90 GHz, code 0 to 15 | at least 4 dB | 12.94 dB | slow_hot |
+| Code 0 insertion loss, 80 to 100 GHz | at most 3 dB | 1.36 dB | slow_hot |
+| Code 15 \|S21\|, 80 to 100 GHz | at most -7 dB | -13.52 dB | slow_hot |
+| Code 15 \|S21\| at 90 GHz | at most -12 dB (stretch -16 dB) | -17.03 dB | tt |
+| Return loss, both ports, every code | at least 10 dB | 26.44 dB (25.96 dB in mismatch) | slow_cold (tt sample 3) |
+| Largest rise of \|S21\| per step, codes 0 to 12 | at most 0.05 dB | -0.165 dB | slow_cold |
+| Smallest fall of \|S21\| per step, codes 1 to 15 | at least 0.2 dB at tt | 0.885 dB | tt |
+| Code 15 parallel resistance 1/Re(Y) | at least 50 ohm | 58.4 ohm | fast_cold |
+| Input 1-dB compression, code 0 | at least -3 dBm (stretch +3 dBm) | +7.2 dBm | fast_hot |
+| Control-path current | at most 12 uA at tt | 7.11 uA | tt |
+| Buffer phase margin, codes 1 to 14 | at least 55 degrees | 68.8 degrees | fast_hot |
+| Gate voltage at code 0 | at most 0.15 V | 9.8 mV | fast_hot |
+| Code 15 gate below vref | 0 to 20 mV | 2.09 mV | fast_hot |
+| Gate peak, power-up included | at most 1.32 V | 1.202 V | fast_cold |
+| Start-up error at code 8, 1 us and 10 ms ramps | 0 to 10 mV | 0.037 mV | fast_hot |
+| Model against the transistors | 0.5 dB and 1.5 dB | not built yet | |
+
+The model rows and the layout are not built yet; signoff/pending lists them with every other open part.
 
 ## Using it
 
@@ -46,7 +68,7 @@ The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 
 | `make test` | netlists the cells, installs the Python packages and runs pytest |
 | `make check` | the test command: pytest, then `signoff run signoff/ondalo.toml` whole, then prints signoff/pending |
 
-`.ci/run` runs `make check` on every landing. A sign-off run takes about RUNTIME on 8 cores.
+`.ci/run` runs `make check` on every landing. The whole of it took 7 minutes on 8 cores on 2026-12-22.
 
 ## Layout of the project
 
