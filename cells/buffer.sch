@@ -6,7 +6,8 @@ S {}
 E {}
 T {Gate-drive buffer} -160 -300 0 0 0.4 0.4 {}
 T {Unity-gain follower from the DAC tap to ctl, two stages, Miller compensated into the 1 pF on ctl.
-The pull-up runs from vref, so the output can never rise above vref, open loop or at power-up.} -160 -260 0 0 0.2 0.2 {}
+The pull-up runs from vref, so no DC path lifts the output above vref, open loop or at power-up.
+Only a kick through CC does, about 19 mV on a code 1 to 14 step.} -160 -260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -60 0 0 {name=p3 lab=vref}
@@ -97,8 +98,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 200 0 0 {name=l20 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 820 230 0 1 {name=l21 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 200 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {same as MP1,
-common centroid in layout} 780 245 0 0 0.15 0.15 {}
+T {same as MP1} 780 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MN3
 l=2u
 w=4u
