@@ -18,8 +18,8 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=210p
-xlb db 0 ind_drain l=210p
+xla da 0 ind_drain
+xlb db 0 ind_drain
 
 .tran 20n 120u 0 100n
 

@@ -24,8 +24,8 @@ xdac vdd 0 vref b0 b1 b2 b3 tap dac
 xbuf vdd 0 vref tap inn ctl buffer
 xgn ctl ga gb 0 gatenet
 xterm da db ga gb 0 term
-xla da 0 ind_drain l=210p
-xlb db 0 ind_drain l=210p
+xla da 0 ind_drain
+xlb db 0 ind_drain
 
 * The feedback wire is cut for ac only. inn is a MOS gate, so a series source
 * sees no loading and the dc operating point stays that of the closed loop.

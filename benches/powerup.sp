@@ -22,8 +22,8 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=210p
-xlb db 0 ind_drain l=210p
+xla da 0 ind_drain
+xlb db 0 ind_drain
 
 * Every run starts from all nodes at 0 V (uic). The 10 ms ramps give only picoamps
 * of capacitive kick, so the buffer must start from its bias resistor alone.

@@ -21,8 +21,8 @@ rb2 s2 b2 1k
 rb3 s3 b3 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
-xla da 0 ind_drain l=210p
-xlb db 0 ind_drain l=210p
+xla da 0 ind_drain
+xlb db 0 ind_drain
 ida 0 da dc 0 ac 1
 idb 0 db dc 0 ac 1
 
@@ -35,7 +35,7 @@ alterparam code=0
 reset
 ac lin 1 90e9 90e9
 let omega = 2*pi*90e9
-let inductor = 1/(omega*210e-12/15 + j(omega*210e-12))
+let inductor = 1/(@r.xla.r_loss[resistance] + j(omega*@l.xla.l_main[inductance]))
 let value = 1e15*imag(1/v(da) - inductor)/omega
 set drain_a = "$&value"
 let value = 1e15*imag(1/v(db) - inductor)/omega

@@ -10,7 +10,7 @@
 xcore vdd vss vref b0 b1 b2 b3 da db ondalo_core
 xcoupler p1 da db p2 coupler
 
-* 210 pH resonates the 15 fF of drain in cutoff (device, leaf and core wiring) at 90 GHz
-xla da vss ind_drain l=210p
-xlb db vss ind_drain l=210p
+* drain inductors at their design value
+xla da vss ind_drain
+xlb db vss ind_drain
 .ends ondalo
