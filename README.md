@@ -68,7 +68,7 @@ The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 
 | `make test` | netlists the cells, installs the Python packages and runs pytest |
 | `make check` | the test command: pytest, then `signoff run signoff/ondalo.toml` whole, then prints signoff/pending |
 
-`.ci/run` runs `make check` on every landing. The whole of it took 7 minutes on 8 cores on 2026-12-22.
+`.ci/run` runs `make check` on every landing. The whole of it took 6 to 7 minutes on 8 cores on 2026-12-22.
 
 ## Layout of the project
 
