@@ -1,16 +1,20 @@
 # Ondalo: netlists, simulation and tests
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := term gatenet dac buffer
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/ondalo_core.gds
 PYTHON ?= python3
 
-.PHONY: all netlist sim test check clean
+.PHONY: all netlist layout sim test check crossings clean
 .NOTPARALLEL:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # xschem wants a ~/.xschem folder, and CI may run with an empty HOME, so it gets one of its own.
 # Runs that start in the same second can fail, hence one cell at a time and undo kept in memory.
@@ -21,6 +25,17 @@ build/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbols in $@"; rm -f $@; exit 1; }
+
+# Magic runs each layout script in build/layout, where the core script finds the leaves.
+# A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS must be new.
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py build/python.stamp
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@test -s $@ || { rm -f $@; tail -20 build/layout/$*.log; echo "no $@: see build/layout/$*.log"; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@ $*
+
+build/layout/ondalo_core.gds: $(CELLS:%=build/layout/%.gds)
 
 # Python packages of the post scripts and tests
 build/python.stamp: requirements.txt
@@ -40,6 +55,13 @@ check: test
 	signoff run signoff/ondalo.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Each block's benches at the four crossing corners, outside CI. CI runs every configuration
+# in signoff/, so this one is written under build/; it has no locked limits, hence --only spec.
+crossings: netlist build/python.stamp
+	$(PYTHON) -m ondalo.crossings build/crossings.toml
+	signoff run build/crossings.toml --only spec
+	cat build/signoff/crossings/spec/table.md
 
 clean:
 	rm -rf build

@@ -45,13 +45,3 @@ T {about 1 pF on ctl: decouples the control node,
 and the buffer is compensated into it} 20 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 120 0 1 {name=l5 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 0 180 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -60 0 0 {name=CWCTL model=cparasitic C=3f spiceprefix=X}
-T {estimated wiring} 520 -80 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 -90 0 1 {name=l7 sig_type=std_logic lab=ctl}
-C {lab_pin.sym} 500 -30 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -60 0 0 {name=CWGA model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 -90 0 1 {name=l9 sig_type=std_logic lab=ga}
-C {lab_pin.sym} 600 -30 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -60 0 0 {name=CWGB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 -90 0 1 {name=l11 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 700 -30 0 1 {name=l12 sig_type=std_logic lab=vss}
