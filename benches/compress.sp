@@ -1,5 +1,4 @@
 Ondalo 1-dB compression at 90 GHz, code 0, by transient
-.param vdd=3.3 vref=1.2
 .param pin=-20
 .include ../spice/ondalo.sp
 

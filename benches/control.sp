@@ -1,5 +1,4 @@
 Ondalo gate drive: settled gate voltage at codes 0 and 15
-.param vdd=3.3 vref=1.2
 .include ../spice/ondalo_core.sp
 .include ../spice/ind_drain.sp
 

@@ -1,5 +1,4 @@
 Ondalo control-path current at codes 0, 8 and 15
-.param vdd=3.3 vref=1.2
 .include ../spice/ondalo_core.sp
 .include ../spice/ind_drain.sp
 

@@ -1,5 +1,4 @@
 Ondalo gate network: resistance from ctl to each gate
-.param vdd=3.3 vref=1.2
 
 * ctl at the code 15 level, each gate held 0.1 V below it
 vctl ctl 0 {vref}

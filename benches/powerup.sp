@@ -1,5 +1,4 @@
 Ondalo power-up: gate peak and buffer start-up, both supply orders, fast and slow ramps
-.param vdd=3.3 vref=1.2
 .param code=0 order=0 ramp=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -34,7 +33,8 @@ foreach order 0 1
     alterparam code=$k
     alterparam ramp=1u
     reset
-    tran 5n 60u 0 20n uic
+    * a 20 ns step stops with "timestep too small" at node b0 as vdd starts (ff, wcs, 3.6 V, -40 C, code 0)
+    tran 5n 60u 0 5n uic
     meas tran ga_high max v(xcore.ga)
     meas tran gb_high max v(xcore.gb)
     meas tran ga_low min v(xcore.ga)

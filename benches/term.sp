@@ -1,5 +1,4 @@
 Ondalo termination: parallel resistance at 90 GHz with the drain inductors, every code
-.param vdd=3.3 vref=1.2
 .param code=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
