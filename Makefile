@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/ondalo_core.gds
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim test check crossings clean
+.PHONY: all netlist layout sim taps test check crossings clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -50,15 +50,28 @@ sim: netlist build/python.stamp
 test: netlist build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-# CI's command: tests, the whole sign-off run, then what is still open
-check: test
-	signoff run signoff/ondalo.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# CI's command: tests, every configuration in signoff/ (the drawn cells first), then what is
+# still open. A failed configuration fails the target only after the rest have run.
+CONFIGS := $(filter-out %.limits.toml %.corners.toml signoff/ondalo.toml,$(wildcard signoff/*.toml)) signoff/ondalo.toml
+check: test layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# The gate sweep behind the DAC taps, at the five corners. signoff sim empties its
+# run folder each time, so each corner's run is kept under build/taps.
+TAP_CORNERS := tt slow_hot slow_cold fast_cold fast_hot
+taps: netlist layout build/python.stamp
+	rm -rf build/taps
+	@mkdir -p build/taps
+	for corner in $(TAP_CORNERS); do \
+	  signoff sim signoff/ondalo.toml taps --corner $$corner || exit 1; \
+	  cp -r build/signoff/ondalo.sim.taps/spec/taps/$$corner build/taps/; \
+	done
+	$(PYTHON) -m ondalo.taps build/taps
 
 # Each block's benches at the four crossing corners, outside CI. CI runs every configuration
 # in signoff/, so this one is written under build/; it has no locked limits, hence --only spec.
-crossings: netlist build/python.stamp
+crossings: netlist layout build/python.stamp
 	$(PYTHON) -m ondalo.crossings build/crossings.toml
 	signoff run build/crossings.toml --only spec
 	cat build/signoff/crossings/spec/table.md

@@ -27,7 +27,7 @@ idb 0 db dc 0 ac 1
 
 * Both drains are driven at once. They meet only through the 1 pF on ctl,
 * which is 2 ohm at 90 GHz, so neither loads the other's reading.
-* The bare channel is 1/gds of each device at its operating point (drain at 0 V).
+* Only port quantities are read, because the core may be an extracted netlist.
 .control
 * drain capacitance in cutoff: what is left of Im(Y) once the inductor model is taken out
 alterparam code=0
@@ -35,26 +35,21 @@ reset
 ac lin 1 90e9 90e9
 let omega = 2*pi*90e9
 let inductor = 1/(@r.xla.r_loss[resistance] + j(omega*@l.xla.l_main[inductance]))
-let value = 1e15*imag(1/v(da) - inductor)/omega
-set drain_a = "$&value"
-let value = 1e15*imag(1/v(db) - inductor)/omega
-echo "code 0: drain capacitance $drain_a and $&value fF"
+let c_drain_ff = 1e15*imag(1/v(da) - inductor)/omega
+print c_drain_ff
+let c_drain_ff = 1e15*imag(1/v(db) - inductor)/omega
+print c_drain_ff
 destroy all
 
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset
-  op
-  let value = 1/@n.xcore.xterm.xma.nsg13_lv_nmos[gds]
-  set channel_a = "$&value"
-  let value = 1/@n.xcore.xterm.xmb.nsg13_lv_nmos[gds]
-  set channel_b = "$&value"
   ac lin 1 90e9 90e9
   let value = 1/real(1/v(da))
   set parallel_a = "$&value"
   let value = 1/real(1/v(db))
   set parallel_b = "$&value"
-  echo "code $k: 1/Re(Y) $parallel_a $parallel_b ohm, bare channel $channel_a $channel_b ohm"
+  echo "code $k: 1/Re(Y) $parallel_a $parallel_b ohm"
   destroy all
 end
 
@@ -63,9 +58,6 @@ let pair = vector(2)
 let pair[0] = $parallel_a
 let pair[1] = $parallel_b
 let r_code15_ohm = vecmin(pair)
-let pair[0] = $channel_a
-let pair[1] = $channel_b
-let r_channel15_ohm = vecmin(pair)
-print r_code15_ohm r_channel15_ohm
+print r_code15_ohm
 .endc
 .end
