@@ -24,6 +24,10 @@ xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
 xla da 0 ind_drain
 xlb db 0 ind_drain
 
+* ff devices with wcs passives at 3.6 V and -40 C stop with "timestep too small" at node b0,
+* once as vdd starts and once while vref ramps. A 1 Tohm shunt on every node (1 pA at 1 V) lets them finish.
+.option rshunt=1e12
+
 * Every run starts from all nodes at 0 V (uic). The 10 ms ramps give only picoamps
 * of capacitive kick, so the buffer must start from its bias resistor alone.
 .control
@@ -33,8 +37,7 @@ foreach order 0 1
     alterparam code=$k
     alterparam ramp=1u
     reset
-    * a 20 ns step stops with "timestep too small" at node b0 as vdd starts (ff, wcs, 3.6 V, -40 C, code 0)
-    tran 5n 60u 0 5n uic
+    tran 5n 60u 0 20n uic
     meas tran ga_high max v(xcore.ga)
     meas tran gb_high max v(xcore.gb)
     meas tran ga_low min v(xcore.ga)
