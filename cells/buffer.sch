@@ -29,18 +29,20 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {bias diode at 1 uA,
 L 4u to match the tail} -20 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RB
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RB[23:0]
 w=0.5e-6
-l=528e-6
+l=22e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 170 0 1 {name=l5 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 0 230 0 1 {name=l6 sig_type=std_logic lab=nbias}
-T {about 1.7 Mohm, 1 uA at tt.
+C {lab_pin.sym} 0 170 0 1 {name=l5 sig_type=std_logic lab=pbias,rb[22:0]}
+C {lab_pin.sym} 0 230 0 1 {name=l6 sig_type=std_logic lab=rb[22:0],nbias}
+T {24 units of 22u in series, 528u in all,
+because one straight 528u bar does not fit the cell.
+About 1.7 Mohm, 1 uA at tt.
 A resistor reference has no zero-current
 state, so there is no start-up circuit} -20 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNB
@@ -210,22 +212,3 @@ C {lab_pin.sym} 2000 230 0 1 {name=l50 sig_type=std_logic lab=out}
 T {about 65 kohm, above 1/gm of MN6 at every
 corner, so the zero is in the left half plane.
 Phase margin 70 to 89 deg} 1980 245 0 0 0.15 0.15 {}
-T {estimated wiring} -20 600 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 680 0 0 {name=CWOUT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 650 0 1 {name=l51 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 710 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 680 0 0 {name=CWX model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 650 0 1 {name=l53 sig_type=std_logic lab=x}
-C {lab_pin.sym} 200 710 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 680 0 0 {name=CWMIR model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 650 0 1 {name=l55 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 400 710 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 680 0 0 {name=CWTAIL model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 650 0 1 {name=l57 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 600 710 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 680 0 0 {name=CWCZ model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 650 0 1 {name=l59 sig_type=std_logic lab=cz}
-C {lab_pin.sym} 800 710 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 680 0 0 {name=CWPB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 650 0 1 {name=l61 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1000 710 0 1 {name=l62 sig_type=std_logic lab=vss}

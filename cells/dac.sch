@@ -13,13 +13,15 @@ C {ipin.sym} -300 -220 0 0 {name=p5 lab=b1}
 C {ipin.sym} -300 -200 0 0 {name=p6 lab=b2}
 C {ipin.sym} -300 -180 0 0 {name=p7 lab=b3}
 C {opin.sym} -240 -160 0 0 {name=p8 lab=out}
-T {rhigh string: vss is tap 0 and vref is tap 15. Each segment is a whole number of units,
-l = 2.50u each (about 8 kohm), so the tap voltages are set by editing l alone.
-Every end adds about 160 ohm of head, which the unit counts do not see.
-Keep the string at 800 kohm or more at tt. It spans 611 kohm (fast_hot) to 1.42 Mohm (slow_cold).} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RS0
+T {rhigh string: vss is tap 0 and vref is tap 15. It is built of 120 equal units,
+w = 0.5u and l = 2.5u (about 8.4 kohm at tt), the same units as in the layout.
+Each segment is a series array, so the tap voltages are set by the unit counts alone,
+heads included, and every unit draws its own mismatch.
+Keep the string at 800 kohm or more at tt. It is 1.01 Mohm at tt and spans
+639 kohm (fast_hot) to 1.46 Mohm (slow_cold).} 0 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RU0[49:0]
 w=0.5e-6
-l=125e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -27,11 +29,11 @@ b=0
 m=1
 }
 T {segment 0, 50 units} 20 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 -230 0 1 {name=l1 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 0 -170 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 200 -200 0 0 {name=RS1
+C {lab_pin.sym} 0 -230 0 1 {name=l1 sig_type=std_logic lab=tap1,u0_[48:0]}
+C {lab_pin.sym} 0 -170 0 1 {name=l2 sig_type=std_logic lab=u0_[48:0],vss}
+C {sg13g2_pr/rhigh.sym} 200 -200 0 0 {name=RU1[5:0]
 w=0.5e-6
-l=15e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -39,11 +41,11 @@ b=0
 m=1
 }
 T {segment 1, 6 units} 220 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 200 -230 0 1 {name=l3 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 200 -170 0 1 {name=l4 sig_type=std_logic lab=tap1}
-C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=RS2
+C {lab_pin.sym} 200 -230 0 1 {name=l3 sig_type=std_logic lab=tap2,u1_[4:0]}
+C {lab_pin.sym} 200 -170 0 1 {name=l4 sig_type=std_logic lab=u1_[4:0],tap1}
+C {sg13g2_pr/rhigh.sym} 400 -200 0 0 {name=RU2[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -51,11 +53,11 @@ b=0
 m=1
 }
 T {segment 2, 5 units} 420 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 -230 0 1 {name=l5 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 400 -170 0 1 {name=l6 sig_type=std_logic lab=tap2}
-C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RS3
+C {lab_pin.sym} 400 -230 0 1 {name=l5 sig_type=std_logic lab=tap3,u2_[3:0]}
+C {lab_pin.sym} 400 -170 0 1 {name=l6 sig_type=std_logic lab=u2_[3:0],tap2}
+C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RU3[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -63,11 +65,11 @@ b=0
 m=1
 }
 T {segment 3, 5 units} 620 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -230 0 1 {name=l7 sig_type=std_logic lab=tap4}
-C {lab_pin.sym} 600 -170 0 1 {name=l8 sig_type=std_logic lab=tap3}
-C {sg13g2_pr/rhigh.sym} 800 -200 0 0 {name=RS4
+C {lab_pin.sym} 600 -230 0 1 {name=l7 sig_type=std_logic lab=tap4,u3_[3:0]}
+C {lab_pin.sym} 600 -170 0 1 {name=l8 sig_type=std_logic lab=u3_[3:0],tap3}
+C {sg13g2_pr/rhigh.sym} 800 -200 0 0 {name=RU4[3:0]
 w=0.5e-6
-l=10e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -75,11 +77,11 @@ b=0
 m=1
 }
 T {segment 4, 4 units} 820 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 -230 0 1 {name=l9 sig_type=std_logic lab=tap5}
-C {lab_pin.sym} 800 -170 0 1 {name=l10 sig_type=std_logic lab=tap4}
-C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=RS5
+C {lab_pin.sym} 800 -230 0 1 {name=l9 sig_type=std_logic lab=tap5,u4_[2:0]}
+C {lab_pin.sym} 800 -170 0 1 {name=l10 sig_type=std_logic lab=u4_[2:0],tap4}
+C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=RU5[3:0]
 w=0.5e-6
-l=10e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -87,11 +89,11 @@ b=0
 m=1
 }
 T {segment 5, 4 units} 1020 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 -230 0 1 {name=l11 sig_type=std_logic lab=tap6}
-C {lab_pin.sym} 1000 -170 0 1 {name=l12 sig_type=std_logic lab=tap5}
-C {sg13g2_pr/rhigh.sym} 1200 -200 0 0 {name=RS6
+C {lab_pin.sym} 1000 -230 0 1 {name=l11 sig_type=std_logic lab=tap6,u5_[2:0]}
+C {lab_pin.sym} 1000 -170 0 1 {name=l12 sig_type=std_logic lab=u5_[2:0],tap5}
+C {sg13g2_pr/rhigh.sym} 1200 -200 0 0 {name=RU6[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -99,11 +101,11 @@ b=0
 m=1
 }
 T {segment 6, 5 units} 1220 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1200 -230 0 1 {name=l13 sig_type=std_logic lab=tap7}
-C {lab_pin.sym} 1200 -170 0 1 {name=l14 sig_type=std_logic lab=tap6}
-C {sg13g2_pr/rhigh.sym} 1400 -200 0 0 {name=RS7
+C {lab_pin.sym} 1200 -230 0 1 {name=l13 sig_type=std_logic lab=tap7,u6_[3:0]}
+C {lab_pin.sym} 1200 -170 0 1 {name=l14 sig_type=std_logic lab=u6_[3:0],tap6}
+C {sg13g2_pr/rhigh.sym} 1400 -200 0 0 {name=RU7[3:0]
 w=0.5e-6
-l=10e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -111,11 +113,11 @@ b=0
 m=1
 }
 T {segment 7, 4 units} 1420 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 -230 0 1 {name=l15 sig_type=std_logic lab=tap8}
-C {lab_pin.sym} 1400 -170 0 1 {name=l16 sig_type=std_logic lab=tap7}
-C {sg13g2_pr/rhigh.sym} 1600 -200 0 0 {name=RS8
+C {lab_pin.sym} 1400 -230 0 1 {name=l15 sig_type=std_logic lab=tap8,u7_[2:0]}
+C {lab_pin.sym} 1400 -170 0 1 {name=l16 sig_type=std_logic lab=u7_[2:0],tap7}
+C {sg13g2_pr/rhigh.sym} 1600 -200 0 0 {name=RU8[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -123,11 +125,11 @@ b=0
 m=1
 }
 T {segment 8, 5 units} 1620 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1600 -230 0 1 {name=l17 sig_type=std_logic lab=tap9}
-C {lab_pin.sym} 1600 -170 0 1 {name=l18 sig_type=std_logic lab=tap8}
-C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=RS9
+C {lab_pin.sym} 1600 -230 0 1 {name=l17 sig_type=std_logic lab=tap9,u8_[3:0]}
+C {lab_pin.sym} 1600 -170 0 1 {name=l18 sig_type=std_logic lab=u8_[3:0],tap8}
+C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=RU9[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -135,11 +137,11 @@ b=0
 m=1
 }
 T {segment 9, 5 units} 1820 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1800 -230 0 1 {name=l19 sig_type=std_logic lab=tap10}
-C {lab_pin.sym} 1800 -170 0 1 {name=l20 sig_type=std_logic lab=tap9}
-C {sg13g2_pr/rhigh.sym} 2000 -200 0 0 {name=RS10
+C {lab_pin.sym} 1800 -230 0 1 {name=l19 sig_type=std_logic lab=tap10,u9_[3:0]}
+C {lab_pin.sym} 1800 -170 0 1 {name=l20 sig_type=std_logic lab=u9_[3:0],tap9}
+C {sg13g2_pr/rhigh.sym} 2000 -200 0 0 {name=RU10[3:0]
 w=0.5e-6
-l=10e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -147,11 +149,11 @@ b=0
 m=1
 }
 T {segment 10, 4 units} 2020 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2000 -230 0 1 {name=l21 sig_type=std_logic lab=tap11}
-C {lab_pin.sym} 2000 -170 0 1 {name=l22 sig_type=std_logic lab=tap10}
-C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=RS11
+C {lab_pin.sym} 2000 -230 0 1 {name=l21 sig_type=std_logic lab=tap11,u10_[2:0]}
+C {lab_pin.sym} 2000 -170 0 1 {name=l22 sig_type=std_logic lab=u10_[2:0],tap10}
+C {sg13g2_pr/rhigh.sym} 2200 -200 0 0 {name=RU11[5:0]
 w=0.5e-6
-l=15e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -159,11 +161,11 @@ b=0
 m=1
 }
 T {segment 11, 6 units} 2220 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2200 -230 0 1 {name=l23 sig_type=std_logic lab=tap12}
-C {lab_pin.sym} 2200 -170 0 1 {name=l24 sig_type=std_logic lab=tap11}
-C {sg13g2_pr/rhigh.sym} 2400 -200 0 0 {name=RS12
+C {lab_pin.sym} 2200 -230 0 1 {name=l23 sig_type=std_logic lab=tap12,u11_[4:0]}
+C {lab_pin.sym} 2200 -170 0 1 {name=l24 sig_type=std_logic lab=u11_[4:0],tap11}
+C {sg13g2_pr/rhigh.sym} 2400 -200 0 0 {name=RU12[4:0]
 w=0.5e-6
-l=12.5e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -171,11 +173,11 @@ b=0
 m=1
 }
 T {segment 12, 5 units} 2420 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2400 -230 0 1 {name=l25 sig_type=std_logic lab=tap13}
-C {lab_pin.sym} 2400 -170 0 1 {name=l26 sig_type=std_logic lab=tap12}
-C {sg13g2_pr/rhigh.sym} 2600 -200 0 0 {name=RS13
+C {lab_pin.sym} 2400 -230 0 1 {name=l25 sig_type=std_logic lab=tap13,u12_[3:0]}
+C {lab_pin.sym} 2400 -170 0 1 {name=l26 sig_type=std_logic lab=u12_[3:0],tap12}
+C {sg13g2_pr/rhigh.sym} 2600 -200 0 0 {name=RU13[5:0]
 w=0.5e-6
-l=15e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -183,11 +185,11 @@ b=0
 m=1
 }
 T {segment 13, 6 units} 2620 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2600 -230 0 1 {name=l27 sig_type=std_logic lab=tap14}
-C {lab_pin.sym} 2600 -170 0 1 {name=l28 sig_type=std_logic lab=tap13}
-C {sg13g2_pr/rhigh.sym} 2800 -200 0 0 {name=RS14
+C {lab_pin.sym} 2600 -230 0 1 {name=l27 sig_type=std_logic lab=tap14,u13_[4:0]}
+C {lab_pin.sym} 2600 -170 0 1 {name=l28 sig_type=std_logic lab=u13_[4:0],tap13}
+C {sg13g2_pr/rhigh.sym} 2800 -200 0 0 {name=RU14[5:0]
 w=0.5e-6
-l=15e-6
+l=2.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -195,8 +197,8 @@ b=0
 m=1
 }
 T {segment 14, 6 units} 2820 -220 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2800 -230 0 1 {name=l29 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2800 -170 0 1 {name=l30 sig_type=std_logic lab=tap14}
+C {lab_pin.sym} 2800 -230 0 1 {name=l29 sig_type=std_logic lab=vref,u14_[4:0]}
+C {lab_pin.sym} 2800 -170 0 1 {name=l30 sig_type=std_logic lab=u14_[4:0],tap14}
 T {level b0} -160 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN0_0A
 l=0.45u
@@ -1083,49 +1085,3 @@ C {lab_pin.sym} 4240 340 0 0 {name=l300 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 4280 370 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4280 340 0 1 {name=l302 sig_type=std_logic lab=vss}
 T {same as b0} 4290 390 0 0 0.15 0.15 {}
-T {estimated wiring} 3600 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 600 0 0 {name=CWOUT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3600 570 0 1 {name=l303 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3600 630 0 1 {name=l304 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 600 0 0 {name=CWM1_0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3700 570 0 1 {name=l305 sig_type=std_logic lab=mux1_0}
-C {lab_pin.sym} 3700 630 0 1 {name=l306 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 600 0 0 {name=CWM1_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3800 570 0 1 {name=l307 sig_type=std_logic lab=mux1_1}
-C {lab_pin.sym} 3800 630 0 1 {name=l308 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3900 600 0 0 {name=CWM1_2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3900 570 0 1 {name=l309 sig_type=std_logic lab=mux1_2}
-C {lab_pin.sym} 3900 630 0 1 {name=l310 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4000 600 0 0 {name=CWM1_3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4000 570 0 1 {name=l311 sig_type=std_logic lab=mux1_3}
-C {lab_pin.sym} 4000 630 0 1 {name=l312 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4100 600 0 0 {name=CWM1_4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4100 570 0 1 {name=l313 sig_type=std_logic lab=mux1_4}
-C {lab_pin.sym} 4100 630 0 1 {name=l314 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4200 600 0 0 {name=CWM1_5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4200 570 0 1 {name=l315 sig_type=std_logic lab=mux1_5}
-C {lab_pin.sym} 4200 630 0 1 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4300 600 0 0 {name=CWM1_6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4300 570 0 1 {name=l317 sig_type=std_logic lab=mux1_6}
-C {lab_pin.sym} 4300 630 0 1 {name=l318 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 740 0 0 {name=CWM1_7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3600 710 0 1 {name=l319 sig_type=std_logic lab=mux1_7}
-C {lab_pin.sym} 3600 770 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 740 0 0 {name=CWM2_0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3700 710 0 1 {name=l321 sig_type=std_logic lab=mux2_0}
-C {lab_pin.sym} 3700 770 0 1 {name=l322 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 740 0 0 {name=CWM2_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3800 710 0 1 {name=l323 sig_type=std_logic lab=mux2_1}
-C {lab_pin.sym} 3800 770 0 1 {name=l324 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3900 740 0 0 {name=CWM2_2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3900 710 0 1 {name=l325 sig_type=std_logic lab=mux2_2}
-C {lab_pin.sym} 3900 770 0 1 {name=l326 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4000 740 0 0 {name=CWM2_3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4000 710 0 1 {name=l327 sig_type=std_logic lab=mux2_3}
-C {lab_pin.sym} 4000 770 0 1 {name=l328 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4100 740 0 0 {name=CWM3_0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4100 710 0 1 {name=l329 sig_type=std_logic lab=mux3_0}
-C {lab_pin.sym} 4100 770 0 1 {name=l330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4200 740 0 0 {name=CWM3_1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4200 710 0 1 {name=l331 sig_type=std_logic lab=mux3_1}
-C {lab_pin.sym} 4200 770 0 1 {name=l332 sig_type=std_logic lab=vss}

@@ -1,0 +1,250 @@
+# buffer: two-stage Miller follower, bias string on the west, CC and RZ on the east
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# an instance of a generated device, centred on x y
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    select clear
+}
+
+# a square of size around x y
+proc dot {layer x y {size 0.2}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# a stack of vias with a landing pad on each metal between them
+proc stack {x y vias} {
+    set pads {via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    foreach via $vias {
+        dot $via $x $y
+        set above [lindex $pads [expr {[lsearch $pads $via] + 1}]]
+        if {$via ne [lindex $vias end]} { dot $above $x $y 0.4 }
+    }
+}
+
+# Finger positions: strip i is a source or drain contact, gate j the poly between
+# strips j and j+1. Every finger is its own device, so one generated row can hold
+# two transistors whose gates and drains are wired apart.
+proc strip {x pitch nf i} { expr {$x + ($i - $nf / 2.0) * $pitch} }
+proc gate {x pitch nf j} { expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch} }
+
+# join a strip to the gate stub beside it, for a diode
+proc diode {x1 x2 y1 y2} { rect metal2 $x1 $y1 $x2 $y2 }
+
+load buffer -silent
+box 0 0 0 0
+
+# Rows from the south are the tap rail, the nMOS row, the pMOS row on vdd and the
+# pull-up row on vref. RB stands to the west, RZ and CC to the east.
+set east 92.0
+set north 29.2
+set yn 5.0
+set yp 13.5
+set yf 23.3
+
+# nMOS row: MNB and MN9 as one row of fingers (9 B B), mirror MN3/MN4 (3 4 4 3), MN6
+set xd 35.0
+set xc 50.0
+set xe 60.0
+place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 3] MNB $xd $yn
+place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 2 nf 4] MN3 $xc $yn
+place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
+
+# pMOS row on vdd: MPB and MPT (B T T), dummy, pair MP1/MP2 (1 2 2 1), dummy
+set xa 34.0
+set xb 50.0
+place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 4 nf 3] MPB $xa $yp
+set dummy [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 1]
+place $dummy DL 43.0 $yp
+place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 4] MP1 $xb $yp
+place $dummy DR 57.0 $yp
+
+# pull-up row on vref: MP7/MP8 in 2 um fingers, MP8 on strip 7 (7 7 7 7 7 7 8 8 7 7 7 7)
+set xf 44.0
+place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 12] MP7 $xf $yf
+
+# RB: 24 units of 22 um side by side, both ends at the bottom
+set length 22.0
+set head [expr {$length / 2 + 0.24}]
+set yr [expr {$yn + 1.215 + $head}]
+set unit [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length bar 0 guard 0]
+for {set k 0} {$k < 24} {incr k} {
+    place $unit RB$k [expr {1.0 + $k}] $yr
+}
+for {set k 0} {$k < 23} {incr k} {
+    set y [expr {$k % 2 ? $yr - $head : $yr + $head}]
+    rect metal2 [expr {0.82 + $k}] [expr {$y - 0.19}] [expr {2.18 + $k}] [expr {$y + 0.19}]
+}
+
+# RZ and CC east of the second stage
+set xz 64.5
+set yz [expr {$yn + 10.24}]
+place [magic::gencell_makecell sg13g2::rhigh w 0.5 l 20 bar 0 guard 0] RZ $xz $yz
+set xcc 78.6
+set ycc 16.0
+place [magic::gencell_makecell sg13g2::cap_cmim w 24 l 24] CC $xcc $ycc
+
+# wells and taps
+
+# The thick-oxide marker reaches 0.27 um past hv diffusion, so the tap rail stops
+# short of the edges by that much to keep the pins on the cell boundary.
+rect hvpsd 0.27 0.27 [expr {$east - 0.27}] 1.27
+rect hvpsc 0.47 0.47 [expr {$east - 0.47}] 1.07
+rect metal1 0.27 0.0 [expr {$east - 0.27}] 1.27
+rect nwell 25.8 9.9 60.2 18.8
+rect hvnsd 26.6 17.1 59.4 17.9
+rect hvnsc 26.8 17.3 59.2 17.7
+rect metal1 26.6 17.1 59.4 17.9
+rect nwell 28.2 21.2 59.8 27.0
+rect hvnsd 28.9 25.3 59.1 26.1
+rect hvnsc 29.1 25.5 58.9 25.9
+rect metal1 28.9 25.3 59.1 26.1
+
+# vss: one track over the nMOS row, dropped to the tap rail
+hwire metal3 [expr {$yn - 0.6}] 26.3 62.6
+foreach i {1 3} { dot via2 [strip $xd 4.38 3 $i] [expr {$yn - 0.6}] }
+foreach i {1 3} { dot via2 [strip $xc 2.38 4 $i] [expr {$yn - 0.6}] }
+foreach i {0 2} { dot via2 [strip $xe 2.38 2 $i] [expr {$yn - 0.6}] }
+vwire metal2 26.5 0.2 [expr {$yn - 0.4}]
+dot via1 26.5 0.77
+dot via2 26.5 [expr {$yn - 0.6}]
+
+# nbias: MNB diode, gates of MNB and MN9, bottom of RB23
+diode [expr {$xd + 1.8}] [expr {$xd + 2.6}] [expr {$yn + 0.9}] [expr {$yn + 1.36}]
+hwire metal3 [expr {$yn + 1.215}] 23.8 [expr {$xd + 6.3}]
+foreach j {0 1 2} { dot via2 [gate $xd 4.38 3 $j] [expr {$yn + 1.215}] }
+dot metal2 24.0 [expr {$yn + 1.215}] 0.5
+dot via2 24.0 [expr {$yn + 1.215}]
+
+# pbias: bottom of RB0, MPB diode and every gate of MPB/MPT
+vwire metal4 1.0 [expr {$yn + 1.0}] [expr {$yp + 2.95}]
+dot metal2 1.0 [expr {$yn + 1.215}] 0.5
+stack 1.0 [expr {$yn + 1.215}] {via2 via3}
+diode [expr {[strip $xa 4.38 3 0] - 0.1}] [expr {$xa - 4.0}] [expr {$yp + 2.4}] [expr {$yp + 2.87}]
+hwire metal3 [expr {$yp + 2.725}] 0.8 [expr {$xa + 5.0}]
+foreach j {0 1 2} { dot via2 [gate $xa 4.38 3 $j] [expr {$yp + 2.725}] 0.2 }
+dot via3 1.0 [expr {$yp + 2.725}]
+
+# mir: MN3 diodes at both ends, every mirror gate, up to the MP1 drains
+set left [strip $xc 2.38 4 0]
+set right [strip $xc 2.38 4 4]
+diode [expr {$left - 0.1}] [expr {$left + 0.9}] [expr {$yn + 0.9}] [expr {$yn + 1.36}]
+diode [expr {$right - 0.9}] [expr {$right + 0.1}] [expr {$yn + 0.9}] [expr {$yn + 1.36}]
+hwire metal3 [expr {$yn + 1.215}] [expr {$xc - 4.6}] [expr {$xc + 4.6}]
+foreach j {0 1 2 3} { dot via2 [gate $xc 2.38 4 $j] [expr {$yn + 1.215}] }
+foreach x [list $left $right] {
+    vwire metal4 $x [expr {$yn - 0.2}] [expr {$yp + 0.2}]
+    stack $x $yn {via2 via3}
+    stack $x $yp {via2 via3}
+}
+
+# x: MN4 drain to MP2 drain, the MN6 gates, and a stack up to the CC top plate
+vwire metal4 $xc [expr {$yn - 0.2}] [expr {$yp + 0.2}]
+stack $xc $yn {via2 via3}
+stack $xc $yp {via2 via3}
+hwire metal3 [expr {$yn + 2.725}] [expr {$xc - 0.2}] [expr {$xe + 1.5}]
+foreach j {0 1} { dot via2 [gate $xe 2.38 2 $j] [expr {$yn + 2.725}] }
+dot via3 $xc [expr {$yn + 2.725}]
+rect metal4 [expr {$xc - 1.0}] 7.9 [expr {$xc + 1.0}] 10.1
+rect metal5 [expr {$xc - 1.0}] 7.9 [expr {$xc + 1.0}] 10.1
+rect via4 [expr {$xc - 0.8}] 8.1 [expr {$xc + 0.8}] 9.9
+rect via5 [expr {$xc - 0.55}] 8.35 [expr {$xc + 0.55}] 9.65
+rect metal6 [expr {$xc - 1.0}] 7.9 $xcc 10.1
+
+# tail: MPT drain to the pair sources
+hwire metal3 [expr {$yp - 1.2}] [expr {$xa + 2.0}] [expr {$xb + 2.6}]
+dot via2 [strip $xa 4.38 3 2] [expr {$yp - 1.2}]
+foreach i {1 3} { dot via2 [strip $xb 2.38 4 $i] [expr {$yp - 1.2}] }
+
+# vdd: MPB/MPT sources, both dummies whole, the well tap, down to the south edge
+hwire metal3 [expr {$yp + 1.2}] [expr {$xa - 2.4}] 58.4
+foreach i {1 3} { dot via2 [strip $xa 4.38 3 $i] [expr {$yp + 1.2}] }
+foreach x {43.0 57.0} {
+    dot via2 [expr {$x - 1.19}] [expr {$yp + 1.2}]
+    dot via2 [expr {$x + 1.19}] [expr {$yp + 1.2}]
+    diode [expr {$x - 1.29}] [expr {$x - 0.6}] [expr {$yp + 2.4}] [expr {$yp + 2.87}]
+}
+vwire metal4 43.0 0.0 17.7
+dot via3 43.0 [expr {$yp + 1.2}]
+stack 43.0 17.5 {via1 via2 via3}
+
+# inputs: inn on the outer pair gates to the north edge, inp on the inner ones to the east edge
+hwire metal3 [expr {$yp + 2.725}] [expr {$xb - 4.0}] [expr {$xb + 4.0}]
+foreach j {0 3} { dot via2 [gate $xb 2.38 4 $j] [expr {$yp + 2.725}] }
+set xinn [gate $xb 2.38 4 0]
+vwire metal4 $xinn [expr {$yp + 2.5}] $north
+dot via3 $xinn [expr {$yp + 2.725}]
+hwire metal3 [expr {$yp - 2.725}] [expr {$xb - 1.6}] $east
+foreach j {1 2} { dot via2 [gate $xb 2.38 4 $j] [expr {$yp - 2.725}] }
+
+# pb: MN9 drain up to the MP8 diode and every pull-up gate
+set xpb [strip $xd 4.38 3 0]
+vwire metal4 $xpb [expr {$yn - 0.2}] [expr {$yf + 1.45}]
+stack $xpb $yn {via2 via3}
+set drain [strip $xf 2.38 12 7]
+diode [expr {$drain - 0.35}] [expr {$drain + 0.35}] [expr {$yf + 0.9}] [expr {$yf + 1.36}]
+hwire metal3 [expr {$yf + 1.215}] [expr {$xpb - 0.2}] [expr {$xf + 14.0}]
+for {set j 0} {$j < 12} {incr j} { dot via2 [gate $xf 2.38 12 $j] [expr {$yf + 1.215}] }
+dot via3 $xpb [expr {$yf + 1.215}]
+
+# vref: pull-up sources and its own well tap, down to the south edge
+hwire metal3 [expr {$yf - 0.6}] [expr {$xf - 14.5}] [expr {$xf + 14.5}]
+for {set i 0} {$i <= 12} {incr i 2} { dot via2 [strip $xf 2.38 12 $i] [expr {$yf - 0.6}] }
+vwire metal4 56.5 0.0 25.9
+dot via3 56.5 [expr {$yf - 0.6}]
+stack 56.5 25.7 {via1 via2 via3}
+
+# out: MN6 drain, MP7 drains, bottom of RZ, to the north edge
+vwire metal4 $xe [expr {$yn - 0.2}] $north
+stack $xe $yn {via2 via3}
+hwire metal3 $yn $xe [expr {$xz + 0.2}]
+dot metal2 $xz $yn 0.5
+dot via2 $xz $yn
+hwire metal3 [expr {$yf + 0.6}] [expr {$xf - 12.4}] [expr {$xe + 0.2}]
+foreach i {1 3 5 9 11} { dot via2 [strip $xf 2.38 12 $i] [expr {$yf + 0.6}] }
+dot via3 $xe [expr {$yf + 0.6}]
+
+# cz: top of RZ up to a tab of the CC bottom plate
+set top [expr {$yz + 10.24}]
+dot metal2 $xz $top 0.5
+stack $xz $top {via2 via3 via4}
+rect metal5 [expr {$xz - 0.4}] [expr {$top - 0.6}] [expr {$xcc - 12.0}] [expr {$top + 0.6}]
+
+# pins
+pin vss metal1 0.27 0.0 1.27 0.4
+pin vdd metal4 42.8 0.0 43.2 0.4
+pin vref metal4 56.3 0.0 56.7 0.4
+pin inp metal3 [expr {$east - 0.4}] [expr {$yp - 2.875}] $east [expr {$yp - 2.575}]
+pin inn metal4 [expr {$xinn - 0.2}] [expr {$north - 0.4}] [expr {$xinn + 0.2}] $north
+pin out metal4 [expr {$xe - 0.2}] [expr {$north - 0.4}] [expr {$xe + 0.2}] $north
+
+select top cell
+writeall force
+gds write buffer
+quit -noprompt
