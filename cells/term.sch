@@ -7,7 +7,7 @@ E {}
 T {Termination pair} -160 -260 0 0 0.4 0.4 {}
 T {Bare channel at code 15 (term bench): 36.8 ohm at fast_cold, 41.3 at tt, 50.4 at slow_hot.
 That is a 1.37x spread, not 2.5x, so the source rppd mainly keeps fast_cold above 55 ohm
-and adds its positive tempco. Drain in cutoff, device and wiring: 11 fF, within 20 fF.} -160 -220 0 0 0.2 0.2 {}
+and adds its positive tempco. Drawn drain in cutoff, device and wiring: 16.6 fF at slow_hot, within 18 fF.} -160 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=da}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=db}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=ga}
@@ -22,7 +22,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 T {16u in 2u fingers: 41 ohm of channel at tt (term bench),
-11 fF of drain in cutoff} -150 40 0 0 0.15 0.15 {}
+10.5 fF of drain in cutoff with the gate on vss (term_drain bench)} -150 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=da}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sa}
@@ -61,19 +61,6 @@ spiceprefix=X
 b=0
 m=1
 }
+T {same as RSA} 320 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 90 0 1 {name=l11 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 300 150 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -60 0 0 {name=CWDA model=cparasitic C=3f spiceprefix=X}
-T {drain wiring to the core edge, estimated} 520 -80 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 -90 0 1 {name=l13 sig_type=std_logic lab=da}
-C {lab_pin.sym} 500 -30 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -60 0 0 {name=CWDB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 -90 0 1 {name=l15 sig_type=std_logic lab=db}
-C {lab_pin.sym} 600 -30 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 60 0 0 {name=CWSA model=cparasitic C=1f spiceprefix=X}
-T {source strap to rppd} 520 40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 30 0 1 {name=l17 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 500 90 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 60 0 0 {name=CWSB model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 30 0 1 {name=l19 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 600 90 0 1 {name=l20 sig_type=std_logic lab=vss}
