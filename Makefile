@@ -73,8 +73,8 @@ taps: netlist layout build/python.stamp
 # in signoff/, so this one is written under build/; it has no locked limits, hence --only spec.
 crossings: netlist layout build/python.stamp
 	$(PYTHON) -m ondalo.crossings build/crossings.toml
-	signoff run build/crossings.toml --only spec
-	cat build/signoff/crossings/spec/table.md
+	signoff run build/crossings.toml --only spec; status=$$?; \
+	$(PYTHON) -m ondalo.crossings --record build/crossings.toml; exit $$status
 
 clean:
 	rm -rf build

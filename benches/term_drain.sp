@@ -1,5 +1,4 @@
 Ondalo termination pair: drain capacitance in cutoff at 90 GHz
-.param vdd=3.3 vref=1.2
 
 * Each drain is driven in its own copy of the cell, with the other drain held
 * at AC ground, so that the da to db coupling counts in full. The chokes hold

@@ -1,5 +1,6 @@
 """Sign-off configuration of the crossing corners, run outside CI."""
 
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -71,9 +72,43 @@ def configuration(project, limits):
     return "\n".join(parts)
 
 
+def limit_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    text = " and ".join(bounds) + f" {row.get('unit', '')}".rstrip()
+    return text + (" (typical only)" if row.get("stretch") else "")
+
+
+def record(config, values):
+    """An RST list-table of every row's figure at each crossing corner, from a run's values.csv rows."""
+    corners = [corner["name"] for corner in config["corner"]]
+    found = {}
+    for entry in values:
+        found.setdefault(entry["row"], {})[entry["where"]] = entry["value"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in corners]
+    for row in config["spec"]:
+        figures = found.get(row["name"], {})
+        lines += [f"   * - {row['name']}", f"     - {limit_text(row)}"]
+        lines += [f"     - {figures.get(corner, 'no value')}" for corner in corners]
+    return "\n".join(lines)
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--record":
+        with open(sys.argv[2], "rb") as stream:
+            config = tomllib.load(stream)
+        values = Path("build/signoff/crossings/spec/values.csv")
+        if not values.exists():
+            sys.exit(f"error: no {values}: run make crossings first")
+        with open(values) as stream:
+            print(record(config, list(csv.DictReader(stream))))
+        return
     if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m ondalo.crossings OUTPUT.toml")
+        sys.exit("usage: python3 -m ondalo.crossings OUTPUT.toml, or --record OUTPUT.toml after a run")
     with open("signoff/ondalo.toml", "rb") as stream:
         project = tomllib.load(stream)
     with open(project["include"], "rb") as stream:

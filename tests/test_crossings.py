@@ -17,7 +17,7 @@ def limits():
         "corner": [{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "params": {"vref": 1.2}}],
         "spec": [
             {"name": "range", "figure": "sparam.range_db", "min": 4.0, "unit": "dB"},
-            {"name": "range_tt", "figure": "sparam.range_db", "min": 9.0, "corners": ["tt"], "reason": "typical"},
+            {"name": "range_tt", "figure": "sparam.range_db", "min": 9.0, "unit": "dB", "corners": ["tt"], "reason": "typical"},
             {"name": "rl_min_mismatch", "figure": "sparam.rl_min_db", "min": 10.0, "samples": 20},
             {"name": "p1db", "figure": "compress.p1db_dbm", "min": -3.0},
         ],
@@ -44,3 +44,16 @@ def test_corners_benches_and_rows():
 def test_missing_bench_fails():
     with pytest.raises(ValueError, match="powerup"):
         crossings.configuration({"bench": [bench for bench in BENCHES if bench["name"] != "powerup"]}, limits())
+
+
+def test_record_marks_a_missing_figure():
+    config = written({"bench": BENCHES})
+    values = [{"row": "range", "where": "ss_bcs_hot", "value": "13.6"},
+              {"row": "range", "where": "ff_wcs_cold", "value": "17.0"},
+              {"row": "range_tt", "where": "ss_bcs_cold", "value": "16.9"}]
+    lines = crossings.record(config, values).splitlines()
+    start = lines.index("   * - range")
+    assert lines[start + 1:start + 6] == ["     - at least 4 dB", "     - 13.6", "     - no value", "     - no value", "     - 17.0"]
+    start = lines.index("   * - range_tt")
+    assert lines[start + 1] == "     - at least 9 dB (typical only)"
+    assert lines[start + 3] == "     - 16.9"
