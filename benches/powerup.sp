@@ -24,11 +24,6 @@ xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
 xla da 0 ind_drain
 xlb db 0 ind_drain
 
-* ff devices with wcs passives at 3.6 V and -40 C stop with "timestep too small" at node b0,
-* as vdd starts or while vref ramps, in a different run each time. A 1 Tohm shunt on every
-* node (1 pA at 1 V) and a current tolerance of 0.1 pA let every run finish.
-.option rshunt=1e12 abstol=1e-13
-
 * Every run starts from all nodes at 0 V (uic). The 10 ms ramps give only picoamps
 * of capacitive kick, so the buffer must start from its bias resistor alone.
 .control

@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {bias diode at 1 uA,
-L 4u to match the tail} -20 45 0 0 0.15 0.15 {}
+top of the RB reference} -20 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=RB[23:0]
 w=0.5e-6
 l=22e-6
@@ -69,10 +69,10 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 420 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {two fingers of MPB, 2 uA tail} 380 45 0 0 0.15 0.15 {}
+T {4 x MPD, 2 uA tail} 380 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MP1
 l=2u
 w=10u
@@ -212,3 +212,60 @@ C {lab_pin.sym} 2000 230 0 1 {name=l50 sig_type=std_logic lab=out}
 T {about 65 kohm, above 1/gm of MN6 at every
 corner, so the zero is in the left half plane.
 Phase margin 70 to 89 deg} 1980 245 0 0 0.15 0.15 {}
+T {Tail bias} 2380 -160 0 0 0.25 0.25 {}
+T {The tail is mirrored from a copy of the pull-up bias, not from pbias.
+While vref ramps up from 0 V, both stages then gain their current together,
+so the second-stage pole never falls far below the unity-gain frequency.} 2380 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPR
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=l51 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2380 0 0 0 {name=l52 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2420 30 0 1 {name=l53 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2420 0 0 1 {name=l54 sig_type=std_logic lab=vref}
+T {copy of MP8: carries what the pull-up can,
+0.5 uA at tt} 2380 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=MNR
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 370 0 1 {name=l55 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2380 400 0 0 {name=l56 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2420 430 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 400 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {replica diode, 1:1 with MNX} 2380 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=MNX
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 370 0 1 {name=l59 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2780 400 0 0 {name=l60 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 2820 430 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 400 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {same as MNR} 2780 445 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPD
+l=4u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 0 0 0 {name=l64 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2820 30 0 1 {name=l65 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2820 0 0 1 {name=l66 sig_type=std_logic lab=vdd}
+T {tail reference, 1/4 of MPT} 2780 45 0 0 0.15 0.15 {}

@@ -61,33 +61,41 @@ load buffer -silent
 box 0 0 0 0
 
 # Rows from the south are the tap rail, the nMOS row, the pMOS row on vdd and the
-# pull-up row on vref. RB stands to the west, RZ and CC to the east.
+# pull-up row on vref. RB stands to the west, CC to the east, with RZ under CC.
 set east 92.0
 set north 29.2
 set yn 5.0
 set yp 13.5
 set yf 23.3
 
-# nMOS row: MNB and MN9 as one row of fingers (9 B B), mirror MN3/MN4 (3 4 4 3), MN6
+# nMOS row: MNB and MN9 as one row of fingers (9 B B), replica mirror MNX/MNR (X R),
+# mirror MN3/MN4 (3 4 4 3), MN6
 set xd 35.0
-set xc 50.0
-set xe 60.0
+set xr 47.4
+set xc 58.0
+set xe 68.0
 place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 3] MNB $xd $yn
+place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 2] MNX $xr $yn
 place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 2 nf 4] MN3 $xc $yn
 place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
 
-# pMOS row on vdd: MPB and MPT (B T T), dummy, pair MP1/MP2 (1 2 2 1), dummy
+# pMOS row on vdd: MPB and MPT (B T T), MPD, dummy, pair MP1/MP2 (1 2 2 1), dummy.
+# MPD is half as wide as an MPT finger and sits 1.255 um high, so its top gate
+# contact lines up with those of the row.
 set xa 34.0
-set xb 50.0
+set xt 45.0
+set xb 58.0
 place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 4 nf 3] MPB $xa $yp
+place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2.5 l 4 nf 1] MPD $xt [expr {$yp + 1.255}]
 set dummy [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 1]
-place $dummy DL 43.0 $yp
+place $dummy DL 51.0 $yp
 place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 4] MP1 $xb $yp
-place $dummy DR 57.0 $yp
+place $dummy DR 65.0 $yp
 
-# pull-up row on vref: MP7/MP8 in 2 um fingers, MP8 on strip 7 (7 7 7 7 7 7 8 8 7 7 7 7)
-set xf 44.0
-place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 12] MP7 $xf $yf
+# pull-up row on vref: MP7/MP8/MPR in 2 um fingers, MP8 on strip 7 and its copy MPR
+# on strip 9 (7 7 7 7 7 7 8 8 R R 7 7 7 7)
+set xf 44.5
+place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 14] MP7 $xf $yf
 
 # RB: 24 units of 22 um side by side, both ends at the bottom
 set length 22.0
@@ -102,8 +110,9 @@ for {set k 0} {$k < 23} {incr k} {
     rect metal2 [expr {0.82 + $k}] [expr {$y - 0.19}] [expr {2.18 + $k}] [expr {$y + 0.19}]
 }
 
-# RZ and CC east of the second stage
-set xz 64.5
+# RZ stands under CC and reaches its bottom plate with a via stack, which leaves
+# the room east of the rows to the second stage.
+set xz 72.5
 set yz [expr {$yn + 10.24}]
 place [magic::gencell_makecell sg13g2::rhigh w 0.5 l 20 bar 0 guard 0] RZ $xz $yz
 set xcc 78.6
@@ -117,18 +126,19 @@ place [magic::gencell_makecell sg13g2::cap_cmim w 24 l 24] CC $xcc $ycc
 rect hvpsd 0.27 0.27 [expr {$east - 0.27}] 1.27
 rect hvpsc 0.47 0.47 [expr {$east - 0.47}] 1.07
 rect metal1 0.27 0.0 [expr {$east - 0.27}] 1.27
-rect nwell 25.8 9.9 60.2 18.8
-rect hvnsd 26.6 17.1 59.4 17.9
-rect hvnsc 26.8 17.3 59.2 17.7
-rect metal1 26.6 17.1 59.4 17.9
-rect nwell 28.2 21.2 59.8 27.0
-rect hvnsd 28.9 25.3 59.1 26.1
-rect hvnsc 29.1 25.5 58.9 25.9
-rect metal1 28.9 25.3 59.1 26.1
+rect nwell 25.8 9.9 68.2 18.8
+rect hvnsd 26.6 17.1 67.4 17.9
+rect hvnsc 26.8 17.3 67.2 17.7
+rect metal1 26.6 17.1 67.4 17.9
+rect nwell 26.3 21.2 62.7 27.0
+rect hvnsd 27.0 25.3 62.0 26.1
+rect hvnsc 27.2 25.5 61.8 25.9
+rect metal1 27.0 25.3 62.0 26.1
 
 # vss: one track over the nMOS row, dropped to the tap rail
-hwire metal3 [expr {$yn - 0.6}] 26.3 62.6
+hwire metal3 [expr {$yn - 0.6}] 26.3 [expr {$xe + 2.6}]
 foreach i {1 3} { dot via2 [strip $xd 4.38 3 $i] [expr {$yn - 0.6}] }
+dot via2 $xr [expr {$yn - 0.6}]
 foreach i {1 3} { dot via2 [strip $xc 2.38 4 $i] [expr {$yn - 0.6}] }
 foreach i {0 2} { dot via2 [strip $xe 2.38 2 $i] [expr {$yn - 0.6}] }
 vwire metal2 26.5 0.2 [expr {$yn - 0.4}]
@@ -142,14 +152,38 @@ foreach j {0 1 2} { dot via2 [gate $xd 4.38 3 $j] [expr {$yn + 1.215}] }
 dot metal2 24.0 [expr {$yn + 1.215}] 0.5
 dot via2 24.0 [expr {$yn + 1.215}]
 
-# pbias: bottom of RB0, MPB diode and every gate of MPB/MPT
+# pbias: bottom of RB0 and the MPB diode
 vwire metal4 1.0 [expr {$yn + 1.0}] [expr {$yp + 2.95}]
 dot metal2 1.0 [expr {$yn + 1.215}] 0.5
 stack 1.0 [expr {$yn + 1.215}] {via2 via3}
 diode [expr {[strip $xa 4.38 3 0] - 0.1}] [expr {$xa - 4.0}] [expr {$yp + 2.4}] [expr {$yp + 2.87}]
-hwire metal3 [expr {$yp + 2.725}] 0.8 [expr {$xa + 5.0}]
-foreach j {0 1 2} { dot via2 [gate $xa 4.38 3 $j] [expr {$yp + 2.725}] 0.2 }
+hwire metal3 [expr {$yp + 2.725}] 0.8 [expr {$xa - 3.8}]
+dot via2 [gate $xa 4.38 3 0] [expr {$yp + 2.725}]
 dot via3 1.0 [expr {$yp + 2.725}]
+
+# nr: MPR drain down to the MNR diode and both replica gates
+set xnr [strip $xf 2.38 14 9]
+stack $xnr $yf {via2 via3}
+vwire metal4 $xnr [expr {$yn + 1.015}] [expr {$yf + 0.2}]
+set drain [strip $xr 4.38 2 2]
+diode [expr {$drain - 0.4}] [expr {$drain + 0.1}] [expr {$yn + 0.9}] [expr {$yn + 1.36}]
+hwire metal3 [expr {$yn + 1.215}] [expr {$xr - 2.4}] [expr {$xr + 2.4}]
+foreach j {0 1} { dot via2 [gate $xr 4.38 2 $j] [expr {$yn + 1.215}] }
+dot via3 $xnr [expr {$yn + 1.215}]
+
+# pd: MNX drain up to the MPD diode and both MPT gates
+set xpd [expr {$xt - 0.8}]
+set drain [strip $xr 4.38 2 0]
+hwire metal3 $yn [expr {$drain - 0.2}] [expr {$xpd + 0.2}]
+dot via2 $drain $yn
+dot via3 $xpd $yn
+vwire metal4 $xpd [expr {$yn - 0.2}] [expr {$yp + 2.925}]
+set drain [strip $xt 4.38 1 1]
+diode [expr {$drain - 0.39}] [expr {$drain + 0.1}] [expr {$yp + 2.4}] [expr {$yp + 2.87}]
+hwire metal3 [expr {$yp + 2.725}] [expr {$xa - 0.4}] [expr {$xt + 0.3}]
+foreach j {1 2} { dot via2 [gate $xa 4.38 3 $j] [expr {$yp + 2.725}] }
+dot via2 $xt [expr {$yp + 2.725}]
+dot via3 $xpd [expr {$yp + 2.725}]
 
 # mir: MN3 diodes at both ends, every mirror gate, up to the MP1 drains
 set left [strip $xc 2.38 4 0]
@@ -182,10 +216,11 @@ hwire metal3 [expr {$yp - 1.2}] [expr {$xa + 2.0}] [expr {$xb + 2.6}]
 dot via2 [strip $xa 4.38 3 2] [expr {$yp - 1.2}]
 foreach i {1 3} { dot via2 [strip $xb 2.38 4 $i] [expr {$yp - 1.2}] }
 
-# vdd: MPB/MPT sources, both dummies whole, the well tap, down to the south edge
-hwire metal3 [expr {$yp + 1.2}] [expr {$xa - 2.4}] 58.4
+# vdd: MPB/MPT/MPD sources, both dummies whole, the well tap, down to the south edge
+hwire metal3 [expr {$yp + 1.2}] [expr {$xa - 2.4}] 66.4
 foreach i {1 3} { dot via2 [strip $xa 4.38 3 $i] [expr {$yp + 1.2}] }
-foreach x {43.0 57.0} {
+dot via2 [strip $xt 4.38 1 0] [expr {$yp + 1.2}]
+foreach x {51.0 65.0} {
     dot via2 [expr {$x - 1.19}] [expr {$yp + 1.2}]
     dot via2 [expr {$x + 1.19}] [expr {$yp + 1.2}]
     diode [expr {$x - 1.29}] [expr {$x - 0.6}] [expr {$yp + 2.4}] [expr {$yp + 2.87}]
@@ -195,9 +230,9 @@ dot via3 43.0 [expr {$yp + 1.2}]
 stack 43.0 17.5 {via1 via2 via3}
 
 # inputs: inn on the outer pair gates to the north edge, inp on the inner ones to the east edge
-hwire metal3 [expr {$yp + 2.725}] [expr {$xb - 4.0}] [expr {$xb + 4.0}]
+set xinn 46.43
+hwire metal3 [expr {$yp + 2.725}] [expr {$xinn - 0.2}] [expr {$xb + 4.0}]
 foreach j {0 3} { dot via2 [gate $xb 2.38 4 $j] [expr {$yp + 2.725}] }
-set xinn [gate $xb 2.38 4 0]
 vwire metal4 $xinn [expr {$yp + 2.5}] $north
 dot via3 $xinn [expr {$yp + 2.725}]
 hwire metal3 [expr {$yp - 2.725}] [expr {$xb - 1.6}] $east
@@ -207,42 +242,44 @@ foreach j {1 2} { dot via2 [gate $xb 2.38 4 $j] [expr {$yp - 2.725}] }
 set xpb [strip $xd 4.38 3 0]
 vwire metal4 $xpb [expr {$yn - 0.2}] [expr {$yf + 1.45}]
 stack $xpb $yn {via2 via3}
-set drain [strip $xf 2.38 12 7]
+set drain [strip $xf 2.38 14 7]
 diode [expr {$drain - 0.35}] [expr {$drain + 0.35}] [expr {$yf + 0.9}] [expr {$yf + 1.36}]
-hwire metal3 [expr {$yf + 1.215}] [expr {$xpb - 0.2}] [expr {$xf + 14.0}]
-for {set j 0} {$j < 12} {incr j} { dot via2 [gate $xf 2.38 12 $j] [expr {$yf + 1.215}] }
+hwire metal3 [expr {$yf + 1.215}] [expr {$xpb - 0.2}] [expr {$xf + 15.8}]
+for {set j 0} {$j < 14} {incr j} { dot via2 [gate $xf 2.38 14 $j] [expr {$yf + 1.215}] }
 dot via3 $xpb [expr {$yf + 1.215}]
 
 # vref: pull-up sources and its own well tap, down to the south edge
-hwire metal3 [expr {$yf - 0.6}] [expr {$xf - 14.5}] [expr {$xf + 14.5}]
-for {set i 0} {$i <= 12} {incr i 2} { dot via2 [strip $xf 2.38 12 $i] [expr {$yf - 0.6}] }
+hwire metal3 [expr {$yf - 0.6}] [expr {$xf - 16.9}] [expr {$xf + 16.9}]
+for {set i 0} {$i <= 14} {incr i 2} { dot via2 [strip $xf 2.38 14 $i] [expr {$yf - 0.6}] }
 vwire metal4 56.5 0.0 25.9
 dot via3 56.5 [expr {$yf - 0.6}]
 stack 56.5 25.7 {via1 via2 via3}
 
 # out: MN6 drain, MP7 drains, bottom of RZ, to the north edge
-vwire metal4 $xe [expr {$yn - 0.2}] $north
+set xout 60.0
+vwire metal4 $xe [expr {$yn - 0.2}] [expr {$yf + 0.8}]
 stack $xe $yn {via2 via3}
 hwire metal3 $yn $xe [expr {$xz + 0.2}]
 dot metal2 $xz $yn 0.5
 dot via2 $xz $yn
-hwire metal3 [expr {$yf + 0.6}] [expr {$xf - 12.4}] [expr {$xe + 0.2}]
-foreach i {1 3 5 9 11} { dot via2 [strip $xf 2.38 12 $i] [expr {$yf + 0.6}] }
+hwire metal3 [expr {$yf + 0.6}] [expr {[strip $xf 2.38 14 1] - 0.2}] [expr {$xe + 0.2}]
+foreach i {1 3 5 11 13} { dot via2 [strip $xf 2.38 14 $i] [expr {$yf + 0.6}] }
 dot via3 $xe [expr {$yf + 0.6}]
+vwire metal4 $xout [expr {$yf + 0.4}] $north
+dot via3 $xout [expr {$yf + 0.6}]
 
-# cz: top of RZ up to a tab of the CC bottom plate
+# cz: top of RZ straight up into the CC bottom plate
 set top [expr {$yz + 10.24}]
 dot metal2 $xz $top 0.5
 stack $xz $top {via2 via3 via4}
-rect metal5 [expr {$xz - 0.4}] [expr {$top - 0.6}] [expr {$xcc - 12.0}] [expr {$top + 0.6}]
 
-# pins
+# pins, where the core expects them
 pin vss metal1 0.27 0.0 1.27 0.4
 pin vdd metal4 42.8 0.0 43.2 0.4
 pin vref metal4 56.3 0.0 56.7 0.4
 pin inp metal3 [expr {$east - 0.4}] [expr {$yp - 2.875}] $east [expr {$yp - 2.575}]
 pin inn metal4 [expr {$xinn - 0.2}] [expr {$north - 0.4}] [expr {$xinn + 0.2}] $north
-pin out metal4 [expr {$xe - 0.2}] [expr {$north - 0.4}] [expr {$xe + 0.2}] $north
+pin out metal4 [expr {$xout - 0.2}] [expr {$north - 0.4}] [expr {$xout + 0.2}] $north
 
 select top cell
 writeall force
