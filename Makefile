@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/ondalo_core.gds
 PYTHON ?= python3
 
-.PHONY: all netlist layout sim taps test check crossings clean
+.PHONY: all netlist layout picture sim taps test check crossings clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -36,6 +36,10 @@ build/layout/%.gds: layout/%.tcl layout/resistor_layers.py build/python.stamp
 	$(PYTHON) layout/resistor_layers.py $@ $*
 
 build/layout/ondalo_core.gds: $(CELLS:%=build/layout/%.gds)
+
+# The README's picture of the core, committed with this target as its generator
+picture: build/layout/ondalo_core.gds build/python.stamp
+	$(PYTHON) layout/picture.py $< doc/core_layout.png
 
 # Python packages of the post scripts and tests
 build/python.stamp: requirements.txt

@@ -1,26 +1,6 @@
 # buffer: two-stage Miller follower, bias string on the west, CC and RZ on the east
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# an instance of a generated device, centred on x y
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell
-    identify $name
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # a square of size around x y
 proc dot {layer x y {size 0.2}} {
@@ -74,10 +54,10 @@ set xd 35.0
 set xr 47.4
 set xc 58.0
 set xe 68.0
-place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 3] MNB $xd $yn
-place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 2] MNX $xr $yn
-place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 2 nf 4] MN3 $xc $yn
-place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 3] MNB $xd $yn
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 4 nf 2] MNX $xr $yn
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 2 nf 4] MN3 $xc $yn
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
 
 # pMOS row on vdd: MPB and MPT (B T T), MPD, dummy, pair MP1/MP2 (1 2 2 1), dummy.
 # MPD is half as wide as an MPT finger and sits 1.255 um high, so its top gate
@@ -85,17 +65,17 @@ place [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
 set xa 34.0
 set xt 45.0
 set xb 58.0
-place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 4 nf 3] MPB $xa $yp
-place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2.5 l 4 nf 1] MPD $xt [expr {$yp + 1.255}]
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 4 nf 3] MPB $xa $yp
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2.5 l 4 nf 1] MPD $xt [expr {$yp + 1.255}]
 set dummy [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 1]
-place $dummy DL 51.0 $yp
-place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 4] MP1 $xb $yp
-place $dummy DR 65.0 $yp
+centre $dummy DL 51.0 $yp
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 4] MP1 $xb $yp
+centre $dummy DR 65.0 $yp
 
 # pull-up row on vref: MP7/MP8/MPR in 2 um fingers, MP8 on strip 7 and its copy MPR
 # on strip 9 (7 7 7 7 7 7 8 8 R R 7 7 7 7)
 set xf 44.5
-place [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 14] MP7 $xf $yf
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 14] MP7 $xf $yf
 
 # RB: 24 units of 22 um side by side, both ends at the bottom
 set length 22.0
@@ -103,7 +83,7 @@ set head [expr {$length / 2 + 0.24}]
 set yr [expr {$yn + 1.215 + $head}]
 set unit [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length bar 0 guard 0]
 for {set k 0} {$k < 24} {incr k} {
-    place $unit RB$k [expr {1.0 + $k}] $yr
+    centre $unit RB$k [expr {1.0 + $k}] $yr
 }
 for {set k 0} {$k < 23} {incr k} {
     set y [expr {$k % 2 ? $yr - $head : $yr + $head}]
@@ -114,10 +94,10 @@ for {set k 0} {$k < 23} {incr k} {
 # the room east of the rows to the second stage.
 set xz 72.5
 set yz [expr {$yn + 10.24}]
-place [magic::gencell_makecell sg13g2::rhigh w 0.5 l 20 bar 0 guard 0] RZ $xz $yz
+centre [magic::gencell_makecell sg13g2::rhigh w 0.5 l 20 bar 0 guard 0] RZ $xz $yz
 set xcc 78.6
 set ycc 16.0
-place [magic::gencell_makecell sg13g2::cap_cmim w 24 l 24] CC $xcc $ycc
+centre [magic::gencell_makecell sg13g2::cap_cmim w 24 l 24] CC $xcc $ycc
 
 # wells and taps
 

@@ -1,23 +1,6 @@
 # dac: rhigh string of 120 units over a transmission-gate tree and the bit inverters
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# an instance of a generated device, its origin on x y
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Via1 is 0.22 um for its metal1 enclosure, the upper vias 0.2 um to fit a 0.2 um line.
 proc via {type x y} {

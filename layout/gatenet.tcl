@@ -1,26 +1,6 @@
 # gatenet: two rhigh gate resistors and the cap_cmim on ctl
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# an instance of a generated device, centred on x y
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell
-    identify $name
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 load gatenet -silent
 box 0 0 0 0
@@ -32,10 +12,10 @@ box 0 0 0 0
 set length 13.5
 set head [expr {$length / 2 + 0.24}]
 set resistor [magic::gencell_makecell sg13g2::rhigh w 0.5 l $length bar 0 guard 0]
-place $resistor RGA 1.5 9.0
-place $resistor RGB 5.0 9.0
+centre $resistor RGA 1.5 9.0
+centre $resistor RGB 5.0 9.0
 
-place [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26] CD 24.0 13.6
+centre [magic::gencell_makecell sg13g2::cap_cmim w 26 l 26] CD 24.0 13.6
 
 # ctl: both top heads, then a via stack up to the MIM top plate
 set top [expr {9.0 + $head}]

@@ -1,16 +1,6 @@
 # ondalo_core: the four leaves and the wiring between them, RF edge to the north
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# a label on metal; with port, also a pin of the core
-proc name {text layer x1 y1 x2 y2 {port ""}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $text c $layer
-    if {$port ne ""} { port make }
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # one via of type via1 .. via4 on 0.4 um pads of the metals it joins
 proc via {type x y} {
@@ -19,14 +9,6 @@ proc via {type x y} {
         rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# a leaf with its own origin at x y; orientation v turns it upside down
-proc leaf {cell name x y {orientation 0}} {
-    box 0 0 0 0
-    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
 }
 
 load ondalo_core -silent
@@ -39,30 +21,30 @@ set term_x 63.0
 set term_y 104.1
 set gate_x [expr {$term_x - 3.25}]
 set gate_y 93.7
-leaf dac xdac 0 0
-leaf buffer xbuf 0 34
-leaf gatenet xgn $gate_x $gate_y v
-leaf term xterm $term_x $term_y
+place dac xdac 0 0
+place buffer xbuf 0 34
+place gatenet xgn $gate_x $gate_y v
+place term xterm $term_x $term_y
 
 # ga and gb, gate network to term
-foreach {net offset} {ga -1.75 gb 1.75} {
+foreach {gate offset} {ga -1.75 gb 1.75} {
     set x [expr {$term_x + $offset}]
-    name $net metal2 [expr {$x - 0.18}] [expr {$gate_y + 1.9}] [expr {$x + 0.18}] [expr {$term_y - 7.2}]
+    net $gate metal2 [expr {$x - 0.18}] [expr {$gate_y + 1.9}] [expr {$x + 0.18}] [expr {$term_y - 7.2}]
 }
 
 # da and db leave term on Metal5 at the north edge
-name da metal5 [expr {$term_x - 0.2}] [expr {$term_y + 4.0}] [expr {$term_x + 0.2}] [expr {$term_y + 4.4}] port
-name db metal5 [expr {$term_x + 2.3}] [expr {$term_y + 4.0}] [expr {$term_x + 2.7}] [expr {$term_y + 4.4}] port
+pin da metal5 [expr {$term_x - 0.2}] [expr {$term_y + 4.0}] [expr {$term_x + 0.2}] [expr {$term_y + 4.4}]
+pin db metal5 [expr {$term_x + 2.3}] [expr {$term_y + 4.0}] [expr {$term_x + 2.7}] [expr {$term_y + 4.4}]
 
 # ctl: buffer out and inn joined, then up to the gate network's via stack
 rect metal4 46.23 63.0 46.63 65.0
 rect metal4 59.8 63.0 60.2 65.0
-name ctl metal4 46.23 64.6 [expr {$gate_x + 8.35}] 65.0
+net ctl metal4 46.23 64.6 [expr {$gate_x + 8.35}] 65.0
 rect metal4 [expr {$gate_x + 7.95}] 64.6 [expr {$gate_x + 8.35}] [expr {$gate_y - 16.0}]
 
 # tap: dac out north into the gap, east past the buffer, up to inp
 rect metal4 84.355 28.8 84.555 32.0
-name tap metal4 84.355 31.6 94.6 32.0
+net tap metal4 84.355 31.6 94.6 32.0
 rect metal4 94.2 31.6 94.6 44.775
 rect metal3 91.8 44.625 94.6 44.925
 via via3 94.4 44.775
@@ -75,7 +57,7 @@ rect metal4 -2.4 -2.6 5.7 -2.2
 rect metal2 5.39 -3.6 5.61 0.2
 via via2 5.5 -2.4
 via via3 5.5 -2.4
-name vdd metal2 5.39 -3.6 5.61 -3.2 port
+pin vdd metal2 5.39 -3.6 5.61 -3.2
 
 # vref: buffer south pin, east round the dac on metal3, into the dac's south pin
 rect metal4 56.3 30.4 56.7 34.2
@@ -85,12 +67,12 @@ rect metal3 128.1 -2.6 128.5 30.8
 rect metal3 122.8 -2.6 128.5 -2.2
 rect metal2 122.9 -3.6 123.14 0.2
 via via2 123.0 -2.4
-name vref metal2 122.9 -3.6 123.14 -3.2 port
+pin vref metal2 122.9 -3.6 123.14 -3.2
 
 # code bits
 foreach {bit x} {b0 6.8 b1 9.8 b2 12.8 b3 15.8} {
     rect metal2 [expr {$x - 0.1}] -3.6 [expr {$x + 0.1}] 0.2
-    name $bit metal2 [expr {$x - 0.1}] -3.6 [expr {$x + 0.1}] -3.2 port
+    pin $bit metal2 [expr {$x - 0.1}] -3.6 [expr {$x + 0.1}] -3.2
 }
 
 # vss: a metal3 spine on the west edge, reached by every leaf
@@ -105,9 +87,10 @@ rect metal1 -4.4 94.3 [expr {$gate_x + 1.0}] 95.3
 via via1 -4.0 94.8
 via via2 -4.0 94.8
 rect metal1 [expr {$gate_x + 0.3}] 94.3 [expr {$gate_x + 0.9}] [expr {$term_y - 7.0}]
-name vss metal2 0.39 -3.6 0.61 -3.2 port
+pin vss metal2 0.39 -3.6 0.61 -3.2
 
+# Only the GDS is written: saving the leaves again from here would round their
+# generated devices onto another grid and change the next build.
 select top cell
-writeall force
 gds write ondalo_core
 quit -noprompt

@@ -1,28 +1,6 @@
 # term: MA and MB in common centroid ABBA, with their source rppd south of the pair
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
-# an instance of a generated device with its own origin at x y
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # one cut of each via from metal1 up to metal5, on small pads
 proc stack {x y} {
