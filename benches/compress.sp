@@ -19,14 +19,16 @@ xdut p1 p2 vdd 0 vref b0 b1 b2 b3 ondalo
 rload p2 0 50
 
 * 300 ps is 27 periods, so the drain tanks (loaded Q under 15) have settled
-* well before the last five periods that the post script reads.
+* well before the last five periods that the post script reads. The extracted
+* core makes each run about a minute at 0.1 ps, so the step is 0.25 ps (0.04 dB
+* lower small-signal gain at tt) and the sweep is dense only where it compresses.
 .control
 set wr_singlescale
 set wr_vecnames
-foreach p -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10
+foreach p -20 -10 -6 -4 -2 0 2 4 6 8 10
   alterparam pin=$p
   reset
-  tran 0.1p 300p 0 0.1p
+  tran 0.25p 300p 0 0.25p
   wrdata compress_p{$p}.txt v(p2)
   destroy all
 end

@@ -8,7 +8,7 @@ import numpy as np
 
 from .wrdata import DataError, read
 
-POWERS_DBM = list(range(-20, 12, 2))
+POWERS_DBM = [-20, -10, -6, -4, -2, 0, 2, 4, 6, 8, 10]
 FREQUENCY = 90e9
 PERIODS = 5
 LOAD = 50.0
