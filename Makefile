@@ -47,7 +47,7 @@ build/python.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-sim: netlist build/python.stamp
+sim: netlist layout build/python.stamp
 	signoff sim signoff/ondalo.toml sparam --corner tt
 	SIGNOFF_DIR=build/signoff/ondalo.sim.sparam/spec/sparam/tt $(PYTHON) -m ondalo.sparam
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases through it. Each finding below names the case that failed on the plan, how serious it was, what was changed, and the bench, row or test that now covers it. Figures marked tt come from ``signoff sim signoff/ondalo.toml BENCH --corner tt`` on the schematic; the other corners come from the sign-off run of CI, which runs every bench at all five corners.
+The plan was reviewed before design work by reviewers who worked concrete cases through it. Each finding below names the case that failed on the plan, how serious it was, what was changed, and the bench, row or test that now covers it. The figures of the first two tables come from the schematic of the first cut: those marked tt from ``signoff sim signoff/ondalo.toml BENCH --corner tt``, the others from the sign-off run of CI at all five corners. The third table's figures come from the extracted layout and name their run.
 
 Findings on the plan
 --------------------
@@ -76,5 +76,40 @@ Cases from the second review
    * - 10
      - RF rows without core wiring. 4 fF of wiring on each drain moves code 15 at 100 GHz from -7.0 to about -6.4 dB at slow_hot, and the leaf-only runs would not show it.
      - medium
-     - ``spice/ondalo_core.sp`` carries estimated inter-leaf wiring (4 fF on each drain, 1 to 2 fF on ga, gb, ctl and tap), and the drain inductor was retuned from 290 to 210 pH for the 15 fF total. The drawn core with its own layout key is not built yet and stands in signoff/pending.
-     - every RF row on the estimated core; core_layout in signoff/pending
+     - The core is drawn, and ondalo_core is listed in signoff/ondalo.toml with its layout, so every bench that instantiates it simulates its flat extraction, leaves and wiring together. The estimated wiring left ``spice/ondalo_core.sp``, and the drain inductor was retuned to the extracted drain (255 pH for 12.3 fF at tt).
+     - every RF row on the extracted core at all five corners (sign-off run in the README)
+
+Cases from the layout and model review
+--------------------------------------
+
+The plan for the drawn core, the model and the datasheet was reviewed before the core was drawn. Figures marked extracted come from the sign-off run named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Circuit fault in a drawn cell. A fault patched into ``cells/dac.sch`` alone only changes the schematic netlist. Once dac has its layout, the benches simulate the extraction, so code 0 would still sit at 9.8 mV at fast_hot and gate_low would never fail.
+     - high
+     - A fault in a drawn cell is planted in its schematic and its layout script together, and its build (``make netlist layout``) remakes both. The control-path fault exchanges b3 and b3b on the last tree level in ``cells/dac.sch`` and in the two matching lines of ``layout/dac.tcl``.
+     - the control-path fault of signoff/ondalo.toml, caught by gate_low on the extracted core (0.83 V at every corner, against 0.15 V)
+   * - 12
+     - Device probes after extraction. The term bench read the bare channel from ``@n.xcore.xterm.xma.nsg13_lv_nmos[gds]``. An extracted netlist is flat and renumbered, and each device is two halves, so that line gives nothing and the whole run is void.
+     - high
+     - The benches read port quantities only. The bare channel comes from the channel bench, on two bare kit devices of the drawn size (two halves of four 2u fingers), printed at every corner as the stretch row channel15.
+     - rows ron_code15 and channel15 at every corner
+   * - 13
+     - Model fault the model can't see. The model reads the coupler model and the extracted core, so a slip inside either moves model and simulation together.
+     - medium
+     - Not built yet. The model fault will be a slip in what the model does not read: the drain inductor instances or the port wiring of ``spice/ondalo.sp``.
+     - model_fault in signoff/pending
+   * - 14
+     - Layout fault that changes nothing simulated. Mismatch in ngspice has no position term, so the pair placed AABB instead of ABBA keeps every figure.
+     - medium
+     - The layout fault changes what is extracted. MA's source strap runs on past the north head of RSA to its south head on vss, so RSA is shorted and MA's source sits on vss. Each drain is wired symmetrically about the pair's centre, and the two drains differ by 0.4 fF (term configuration, extracted).
+     - the layout fault of signoff/ondalo.toml, caught by ron_code15 on the extracted core (36.1 ohm at fast_cold, against 50 ohm)

@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each failure met while building the element is kept here with its cause and fix. Figures are from the schematic, and each names the run that made it.
+Each failure met while building the element is kept here with its cause and fix. Each figure names the run that made it and says whether it comes from the schematic or an extracted layout.
 
 Drain inductor sized for a guessed capacitance
 ----------------------------------------------
 
-The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor is now 210 pH. The term bench prints the drain capacitance at code 0, so a change of device or wiring shows at once.
+The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor became 210 pH (all schematic). On the extracted core the term bench measures 12.7 fF on da and 11.8 fF on db at tt (``signoff run signoff/ondalo_core.toml``), below the estimate, because the gates float behind their 40 kohm resistors at 90 GHz and the drawn drains run on narrow Metal5. The inductor is now 255 pH, for the mean of 12.3 fF. The term bench prints the drain capacitance at code 0 (c_drain_ff), so a change of device or wiring shows at once.
 
 Bench file names lost their code
 --------------------------------
@@ -26,7 +26,7 @@ The plan took a 2.5 times spread of the bare channel between fast_cold and slow_
 DAC string current at fast_hot
 ------------------------------
 
-The string is 977 kohm at tt (1.23 uA), but rhigh spreads from 611 kohm at fast_hot to 1.42 Mohm at slow_cold, so the string draws 1.96 uA at fast_hot (dac check run of the first cut at fast_hot). The current row is judged at tt only, where the budget of 1.5 uA holds. The string was left at about 8 kohm a unit.
+The string was 977 kohm at tt (1.23 uA) as 15 segments. As 120 units, each with its own heads, it is 1.01 Mohm at tt (DAC schematic, operating point), but rhigh spreads from 611 kohm at fast_hot to 1.42 Mohm at slow_cold, so the string draws 1.96 uA at fast_hot (dac check run of the first cut at fast_hot). The current row is judged at tt only, where the budget of 1.5 uA holds. The string was left at about 8 kohm a unit.
 
 Transmission gates are mostly nMOS
 ----------------------------------
@@ -36,12 +36,29 @@ With their bulk at vdd, the hv pMOS of the tree have a threshold of about 1.3 V,
 Buffer output dips at power-up
 ------------------------------
 
-With vref raised after vdd, ctl dips to about -0.3 V as vref starts to rise, because the first stage pulls down through the Miller capacitor while the pull-up has no supply yet. The powerup bench judges the gate magnitude, which stays within 1.32 V (0.30 V at tt, 1 us ramps, vref first).
+With vref raised after vdd, ctl dips to about -0.3 V as vref starts to rise, because the first stage pulls down through the Miller capacitor while the pull-up has no supply yet. The powerup bench judges the gate magnitude, which stays within 1.32 V (0.30 V at tt, 1 us ramps, vref first, on the schematic of the first buffer). The replica bias below changed this, and the figures of the drawn buffer are those of the sign-off run in the README.
+
+Benches ran at 3.3 V at every corner
+------------------------------------
+
+Every deck began with ``.param vdd=3.3 vref=1.2`` for runs by hand. signoff writes the corner's parameters first, so the deck's own line came later and won: every bench of the first cut ran at 3.3 V, and the 3.0 V and 3.6 V corners never reached the DAC inverters or the buffer. This was seen in the run folder of a crossings run (run.sp holds both lines). The decks no longer set vdd or vref.
+
+Buffer oscillated while vref ramped
+-----------------------------------
+
+The first crossings run on the schematic stopped in the powerup bench with "timestep too small" at node b0, at ff devices with wcs passives (3.6 V, -40 C, code 0, 1 us ramps). A finer time step and solver options only moved the stop to another run and corner, and once to tt. A trace of the 10 ms ramp at tt showed the cause: ctl swung between 0 V and vref for about 1.5 ms while vref passed 0.13 to 0.56 V. The pull-up MP7 and its diode MP8 run from vref, so below the hv pMOS threshold the second stage has almost no current, while the first stage's tail, mirrored from the vdd reference, is already at 2 uA. The second-stage pole then falls far below the unity-gain frequency.
+
+The tail is now mirrored from a copy of the pull-up bias (MPR beside MP8, then MNR, MNX and MPD into MPT), so both stages lose their current together. On the same trace ctl then follows its tap from vref 0.40 V at tt and 0.19 V at ff with wcs passives, with no extra time points. The buffer draws 1 uA more at tt (3.51 uA from vdd, 3.42 uA from vref, operating point of the extracted buffer), and its phase margin into 1 pF is 76.3 to 89.9 degrees (buffer configuration, extracted, tt, slow_hot and fast_cold). The power-up code 0 gate peak on 1 us ramps rose from about 0.3 V to 0.56 V (schematic, tt), because the tail now lags the pull-up by a few hundred ns.
+
+Generator guard rings on rhigh and rppd
+---------------------------------------
+
+The kit's Magic generator draws a p+ guard ring around each rhigh and rppd. Magic writes one pSD shape over the ring and the resistor, so the EXTBlock added over that shape took the ring's contacts in, and the kit's KLayout deck failed Rhi.d 188 times on gatenet. Every resistor is now drawn with ``guard 0``, and each cell taps the substrate with its own p+ rows.
 
 Design attempts
 ---------------
 
-Every row that needed more than one try is recorded here with the change, the figure and the run.
+Every row that needed more than one try is recorded here with the change, the figure and the run, and whether the figure comes from the schematic or the extracted layout.
 
 .. list-table:: Code 15 |S21| at 90 GHz, typical (s21_code15_90_tt, stretch bound -16 dB)
    :header-rows: 1
@@ -60,8 +77,16 @@ Every row that needed more than one try is recorded here with the change, the fi
      - signoff sim sparam --corner tt
    * - 3
      - 4 fF core wiring on each drain, 210 pH, real buffer
-     - -17.03 dB
+     - -17.03 dB (schematic)
      - signoff sim sparam --corner tt
+   * - 4
+     - 3 fF leaf estimate taken off each drain once term was drawn, still 210 pH
+     - -15.57 dB, stretch missed (schematic)
+     - signoff run of the project's configuration on the schematic, before the core was drawn
+   * - 5
+     - whole core extracted, inductor retuned to 255 pH for its 12.3 fF
+     - -16.50 dB, stretch met (extracted)
+     - signoff sim sparam --corner tt, and the sign-off run in the README
 
 .. list-table:: DAC taps (fall_min_tt, rise_max)
    :header-rows: 1
@@ -73,8 +98,12 @@ Every row that needed more than one try is recorded here with the change, the fi
    * - 1
      - first-cut segments 40 6 4 3 3 3 3 4 4 5 6 7 9 11 12 units of 8.1 kohm, tap 1 at 0.40 V
      - tap 1 below the threshold region, so code 1 would fall only 0.14 dB, under the 0.2 dB row (gate sweep at tt)
-     - gate-voltage sweep of term, gatenet, coupler and inductors, outside the project
+     - gate-voltage sweep of term, gatenet, coupler and inductors at tt on the schematic, the sweep that ``make taps`` now runs
    * - 2
      - segments 50 6 5 5 4 4 5 4 5 5 4 6 5 6 6, chosen for equal dB steps at tt from the same sweep, tap 1 at 0.50 V
-     - fall_min_db 0.885 dB, rise_max_db -0.885 dB
+     - fall_min_db 0.885 dB, rise_max_db -0.885 dB (schematic)
      - signoff sim sparam --corner tt
+   * - 3
+     - ``make taps`` on the extracted term and gatenet at all five corners (2026-12-23). It proposes 51 6 5 5 4 5 4 5 4 5 5 5 5 6 5, within one unit of attempt 2 at every tap. Attempt 2 was kept, because every step row is met with it on the extracted core.
+     - rise_max_db -0.167 dB (slow_cold), fall_min_db 0.845 dB (tt), extracted
+     - ``make taps``, then the sign-off run in the README
