@@ -211,7 +211,7 @@ C {lab_pin.sym} 2000 170 0 1 {name=l49 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 2000 230 0 1 {name=l50 sig_type=std_logic lab=out}
 T {about 65 kohm, above 1/gm of MN6 at every
 corner, so the zero is in the left half plane.
-Phase margin 70 to 89 deg} 1980 245 0 0 0.15 0.15 {}
+Phase margin 68 to 90 deg into the gate network (loop bench, extracted)} 1980 245 0 0 0.15 0.15 {}
 T {Tail bias} 2380 -160 0 0 0.25 0.25 {}
 T {The tail is mirrored from a copy of the pull-up bias, not from pbias.
 While vref ramps up from 0 V, both stages then gain their current together,
