@@ -116,10 +116,10 @@ Two faults came out of the first runs. The benches had run at 3.3 V at every cor
      - 5.69922
    * - pm
      - at least 55 deg
-     - 76.3814
-     - 86.789
-     - 82.3085
-     - 98.9985
+     - 66.2692
+     - 80.5971
+     - 76.7034
+     - 92.9649
    * - gate_low
      - at most 0.15 V
      - 0.00938789
@@ -147,3 +147,117 @@ Two faults came out of the first runs. The benches had run at 3.3 V at every cor
 
 
 Every other row is met at every crossing. The rows bound at typical only are printed for information. Their figures stay within those bounds except fall_min_tt at ss_bcs_cold (0.158 dB against 0.2 dB) and the -16 dB stretch bound at both hot crossings (-14.74 dB).
+
+Extracted core, after drawing
+-----------------------------
+
+Run on 2026-12-23 at commit "Compress bench at 0.25 ps over eleven powers, to fit the extracted core in CI; channel row states it has no supply", with ``make crossings``. Every bench simulates extractions: the loop bench those of the leaves, the others that of the whole core. The buffer now has its replica bias, and the drain inductor is 255 pH. Every row is met at every crossing (11 of 11 items, 515 s), and every one of the 40 power-up runs finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_bcs_hot
+     - ss_bcs_cold
+     - ff_wcs_hot
+     - ff_wcs_cold
+   * - range_tt
+     - at least 9 dB (typical only)
+     - 13.2942
+     - 16.5677
+     - 12.9253
+     - 15.962
+   * - range
+     - at least 4 dB
+     - 13.2942
+     - 16.5677
+     - 12.9253
+     - 15.962
+   * - il_code0
+     - at most 3 dB
+     - 1.4514
+     - 1.4496
+     - 1.4794
+     - 1.4819
+   * - s21_code15
+     - at most -7 dB
+     - -13.8889
+     - -16.6503
+     - -13.5565
+     - -16.1474
+   * - s21_code15_90_tt
+     - at most -12 dB (typical only)
+     - -14.5615
+     - -17.8349
+     - -14.2188
+     - -17.2584
+   * - s21_code15_90_stretch
+     - at most -16 dB (typical only)
+     - -14.5615
+     - -17.8349
+     - -14.2188
+     - -17.2584
+   * - rl_min
+     - at least 10 dB
+     - 23.6539
+     - 23.7095
+     - 23.7253
+     - 23.7659
+   * - rise_max
+     - at most 0.05 dB
+     - -0.7535
+     - -0.1673
+     - -0.551
+     - -0.8339
+   * - fall_min_tt
+     - at least 0.2 dB (typical only)
+     - 0.7535
+     - 0.1673
+     - 0.551
+     - 0.8339
+   * - ron_code15
+     - at least 50 Ohm
+     - 70.9921
+     - 61.1305
+     - 71.828
+     - 62.0539
+   * - current_tt
+     - at most 12 uA (typical only)
+     - 10.73
+     - 9.4929
+     - 7.7046
+     - 6.60805
+   * - pm
+     - at least 55 deg
+     - 65.923
+     - 80.9
+     - 76.5473
+     - 93.7315
+   * - gate_low
+     - at most 0.15 V
+     - 0.00969471
+     - 0.00438062
+     - 0.00694386
+     - 0.00354205
+   * - gate_top
+     - at least 0 and at most 20 mV
+     - 1.86039
+     - 1.16085
+     - 1.95819
+     - 1.15483
+   * - gate_peak
+     - at most 1.32 V
+     - 1.201964
+     - 1.202181
+     - 1.201127
+     - 1.20162
+   * - start_up
+     - at least 0 and at most 10 mV
+     - 0.0159
+     - 0.00080000000002
+     - 0.0262
+     - 0.0144
+
+
+As on the schematic, fall_min_tt at ss_bcs_cold (0.167 dB) and the -16 dB stretch bound at the hot crossings (-14.22 dB at ff_wcs_hot) are outside bounds that hold at typical only. The control-path current reaches 10.73 uA at ss_bcs_hot, where the bcs rhigh string is at its lowest resistance, against the 12 uA that holds at typical. No block stops working at a crossing and no row is missed, so no crossing case is left open.

@@ -82,12 +82,28 @@ def limit_text(row):
     return text + (" (typical only)" if row.get("stretch") else "")
 
 
+def worst(row, figures):
+    """The printed figure with the least margin to the row's bounds (negative where it misses)."""
+    def margin(text):
+        value = float(text)
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        return min(margins)
+    return min(figures, key=margin)
+
+
 def record(config, values):
     """An RST list-table of every row's figure at each crossing corner, from a run's values.csv rows."""
     corners = [corner["name"] for corner in config["corner"]]
-    found = {}
+    printed = {}
     for entry in values:
-        found.setdefault(entry["row"], {})[entry["where"]] = entry["value"]
+        printed.setdefault(entry["row"], {}).setdefault(entry["where"], []).append(entry["value"])
+    rows = {row["name"]: row for row in config["spec"]}
+    found = {name: {where: worst(rows[name], figures) for where, figures in places.items()}
+             for name, places in printed.items() if name in rows}
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in corners]
     for row in config["spec"]:

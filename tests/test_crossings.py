@@ -57,3 +57,19 @@ def test_record_marks_a_missing_figure():
     start = lines.index("   * - range_tt")
     assert lines[start + 1] == "     - at least 9 dB (typical only)"
     assert lines[start + 3] == "     - 16.9"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_record_takes_the_worst_of_several_figures(order):
+    config = written({"bench": BENCHES})
+    printed = [("13.6", "ss_bcs_hot"), ("4.5", "ss_bcs_hot"), ("9.9", "ss_bcs_hot")][::order]
+    values = [{"row": "range", "where": where, "value": value} for value, where in printed]
+    lines = crossings.record(config, values).splitlines()
+    start = lines.index("   * - range")
+    assert lines[start + 2] == "     - 4.5"
+
+
+def test_worst_of_a_window_row():
+    row = {"min": 0.0, "max": 10.0}
+    assert crossings.worst(row, ["0.5", "9.8", "3"]) == "9.8"
+    assert crossings.worst(row, ["-0.1", "9.8"]) == "-0.1"
