@@ -28,7 +28,7 @@ build/%.spice: cells/%.sch cells/%.sym
 
 # Magic runs each layout script in build/layout, where the core script finds the leaves.
 # A Tcl error leaves Magic at its prompt, so stdin is closed and the GDS must be new.
-build/layout/%.gds: layout/%.tcl layout/resistor_layers.py build/python.stamp
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/resistor_layers.py build/python.stamp
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1

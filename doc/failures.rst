@@ -50,6 +50,11 @@ The first crossings run on the schematic stopped in the powerup bench with "time
 
 The tail is now mirrored from a copy of the pull-up bias (MPR beside MP8, then MNR, MNX and MPD into MPT), so both stages lose their current together. On the same trace ctl then follows its tap from vref 0.40 V at tt and 0.19 V at ff with wcs passives, with no extra time points. The buffer draws 1 uA more at tt (3.51 uA from vdd, 3.42 uA from vref, operating point of the extracted buffer), and its phase margin into 1 pF is 76.3 to 89.9 degrees (buffer configuration, extracted, tt, slow_hot and fast_cold). The power-up code 0 gate peak on 1 us ramps rose from about 0.3 V to 0.56 V (schematic, tt), because the tail now lags the pull-up by a few hundred ns.
 
+Core rebuild changed the leaves
+-------------------------------
+
+The first core script ended with ``writeall force``, like the leaf scripts, so every build of the core saved the leaves and their generated devices again. Saved from the core, some devices moved by 5 nm (an hv nMOS diffusion edge of the DAC from 7.435 to 7.44 um), so each rebuild drew a slightly different core. One such core, built after two earlier builds, fed an extracted crossings run in which the code 0 gate sat at 1.2 V and the control path drew 35 to 63 uA, with every RF row failed. A clean build (build/layout removed, ``make layout``) passed LVS on all five cells and gave 5 mV and 8.1 uA at tt (``signoff sim ... control`` and ``current``, extracted). The core script now writes only its GDS. Two clean builds from separate clones (the CI run in the README and a second ``make layout``) give the same GDS for all five cells, checked by XOR in KLayout.
+
 Generator guard rings on rhigh and rppd
 ---------------------------------------
 
