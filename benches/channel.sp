@@ -1,7 +1,7 @@
 Ondalo termination device alone: bare channel resistance at the code 15 gate
 
-* The drawn device is two halves of four 2u fingers; the schematic and the
-* extraction both hold it so, and the bare kit device here has the same size.
+* The drawn device is two halves of four 2u fingers, so the bare kit devices here
+* have that size. The schematic holds each device whole (16u in eight fingers).
 vgate gate 0 {vref}
 vdrain drain 0 0
 xhalf1 drain gate 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
