@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/ondalo_core.gds
 PYTHON ?= python3
 
-.PHONY: all netlist layout picture sim taps test check crossings clean
+.PHONY: all netlist layout picture plots sim taps test check crossings clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -40,6 +40,11 @@ build/layout/ondalo_core.gds: $(CELLS:%=build/layout/%.gds)
 # The README's picture of the core, committed with this target as its generator
 picture: build/layout/ondalo_core.gds build/python.stamp
 	$(PYTHON) layout/picture.py $< doc/core_layout.png
+
+# The datasheet's plots in doc/ from the last sign-off run, committed with ondalo/plots.py as their
+# generator. The core picture comes first, so this one target redraws every datasheet figure.
+plots: picture build/python.stamp
+	$(PYTHON) -m ondalo.plots build/signoff/ondalo/spec
 
 # Python packages of the post scripts and tests
 build/python.stamp: requirements.txt

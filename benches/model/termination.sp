@@ -1,0 +1,39 @@
+Ondalo core without the drain inductors, both terminations over all 16 codes
+.param code=0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* supplies
+vvdd vdd 0 {vdd}
+vvref vref 0 {vref}
+
+* code bits through 1 kohm
+vb0 s0 0 {vdd*bit0}
+vb1 s1 0 {vdd*bit1}
+vb2 s2 0 {vdd*bit2}
+vb3 s3 0 {vdd*bit3}
+rb0 s0 b0 1k
+rb1 s1 b1 1k
+rb2 s2 b2 1k
+rb3 s3 b3 1k
+
+* The ports hold both drains at 0 V, as the inductors do in the element.
+xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
+vpa da 0 dc 0 ac 1 portnum 1 z0 50
+vpb db 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code=$k
+  reset
+  op
+  wrdata gates_code{$k}.txt v(xcore.ga) v(xcore.gb)
+  sp lin 21 80e9 100e9
+  wrdata termination_code{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+end
+.endc
+.end

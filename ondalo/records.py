@@ -1,0 +1,136 @@
+"""Long records of the model outside CI: the fine gate sweep, the spectra, and a mismatch run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model, model_bench, sparam, taps
+from .wrdata import DataError
+
+CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+SWEEP_STEP_V = 1e-3
+VREF = 1.2
+
+
+def corner_model(folder):
+    """(coupler, fits, inductor) of one model bench run folder."""
+    coupler = model.coupler_network(folder / "coupler.txt")
+    fits = model_bench.fit_terminations(model_bench.read_terminations(folder))
+    inductor = model.read_inductor(model_bench.ROOT / "spice/ind_drain.sp")
+    return coupler, fits, inductor
+
+
+def gate_sweep(folder, taps_folder):
+    """The model's |S21| at 90 GHz over a fine gate sweep, against the taps bench's sweep.
+
+    Between the codes the model interpolates each termination's R and C in the
+    gate voltage. The taps bench simulates the termination and gate network
+    alone at every string unit, so it checks that interpolation.
+    """
+    coupler, fits, inductor = corner_model(folder)
+    termination_a, termination_b = model_bench.interpolations(fits)
+    lowest = max(termination_a.lowest, termination_b.lowest)
+    highest = min(termination_a.highest, termination_b.highest)
+    gates = np.arange(lowest, highest, SWEEP_STEP_V)
+    level = sparam.db(model.s21_against_gate(coupler, termination_a, termination_b, inductor, gates))
+    rises = np.diff(level)
+
+    simulated = taps.load(taps_folder)
+    unit_gates = np.arange(taps.UNITS + 1) * VREF / taps.UNITS
+    inside = (unit_gates >= lowest) & (unit_gates <= highest)
+    modelled = sparam.db(model.s21_against_gate(coupler, termination_a, termination_b, inductor, unit_gates[inside]))
+    difference = modelled - simulated[inside]
+    return {
+        "span_v": (lowest, highest),
+        "largest_rise_db": float(rises.max()),
+        "steepest_db_per_v": float(rises.min() / SWEEP_STEP_V),
+        "against_taps_db": (float(difference.min()), float(difference.max())),
+    }
+
+
+def spectra(folder):
+    """Worst |model - element| of |S21| over 80 to 100 GHz for each code, in dB."""
+    coupler, fits, inductor = corner_model(folder)
+    modelled = model_bench.model_s21(coupler, fits, inductor)
+    element = sparam.load(folder)
+    return {code: float(np.max(np.abs(sparam.db(modelled[code]) - sparam.db(element[code][1]))))
+            for code in model_bench.CODES}
+
+
+def mismatch(bench_folder):
+    """{figure: (lowest, median, highest, samples)} over the sample folders of a --samples run."""
+    figures = {}
+    folders = sorted(Path(bench_folder).glob("tt_sample_*"))
+    if not folders:
+        raise DataError(f"{bench_folder}: no sample folders")
+    for folder in folders:
+        printed = {}
+        for line in (folder / "post.log").read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                printed[name.strip()] = float(value)
+        if not printed:
+            raise DataError(f"{folder}: the post script printed no figures")
+        for name, value in printed.items():
+            figures.setdefault(name, []).append(value)
+    counts = {len(values) for values in figures.values()}
+    if counts != {len(folders)}:
+        raise DataError(f"{bench_folder}: a figure is missing from some samples")
+    return {name: (min(values), float(np.median(values)), max(values), len(values)) for name, values in figures.items()}
+
+
+def model_records(root, taps_root):
+    print("Model gate sweep at 90 GHz (1 mV steps) and the model against the taps bench")
+    print()
+    print("=========  ===============  ==============  ===============  ===================")
+    print("Corner     Span (V)         Largest rise    Steepest         Model - taps (dB)")
+    print("=========  ===============  ==============  ===============  ===================")
+    for corner in CORNERS:
+        record = gate_sweep(root / corner, taps_root / corner)
+        low, high = record["span_v"]
+        below, above = record["against_taps_db"]
+        print(f"{corner:<9}  {low:.3f} to {high:.3f}   {record['largest_rise_db']:+.4f} dB     "
+              f"{record['steepest_db_per_v']:7.1f} dB/V     {below:+.2f} to {above:+.2f}")
+    print("=========  ===============  ==============  ===============  ===================")
+    print()
+    print("Worst |model - element| of |S21| over 80 to 100 GHz, dB")
+    print()
+    rule = "=========  " + "  ".join(["====="] * 16)
+    print(rule)
+    print("Corner     " + "  ".join(f"{code:>5d}" for code in model_bench.CODES))
+    print(rule)
+    for corner in CORNERS:
+        worst = spectra(root / corner)
+        print(f"{corner:<9}  " + "  ".join(f"{worst[code]:5.2f}" for code in model_bench.CODES))
+    print(rule)
+
+
+def mismatch_record(bench_folder):
+    print("Mismatch run of the sparam bench at tt, extracted core")
+    print()
+    print("==================  =========  =========  =========  =======")
+    print("Figure              Lowest     Median     Highest    Samples")
+    print("==================  =========  =========  =========  =======")
+    for name, (lowest, median, highest, count) in sorted(mismatch(bench_folder).items()):
+        print(f"{name:<18}  {lowest:9.3f}  {median:9.3f}  {highest:9.3f}  {count:7d}")
+    print("==================  =========  =========  =========  =======")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["model", "mismatch"])
+    parser.add_argument("paths", nargs="+", type=Path)
+    arguments = parser.parse_args()
+    try:
+        if arguments.record == "model":
+            model_records(*arguments.paths)
+        else:
+            mismatch_record(*arguments.paths)
+    except (DataError, OSError, ValueError, TypeError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()
