@@ -6,8 +6,10 @@ CELLS := term gatenet dac buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/ondalo_core.gds
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all netlist layout picture plots sim taps test check crossings clean
+.PHONY: all netlist layout picture plots sim taps test check crossings records mismatch clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -84,6 +86,17 @@ crossings: netlist layout build/python.stamp
 	$(PYTHON) -m ondalo.crossings build/crossings.toml
 	signoff run build/crossings.toml --only spec; status=$$?; \
 	$(PYTHON) -m ondalo.crossings --record build/crossings.toml; exit $$status
+
+# Long records of the model, outside CI: the model bench at the five corners, its
+# fine gate sweep against the taps sweep, and its spectra against the element's
+records: taps
+	signoff sim signoff/ondalo.toml model --corner $(subst $(space),$(comma),$(TAP_CORNERS)) -j 5 --out build/records
+	$(PYTHON) -m ondalo.records model build/records/spec/model build/taps
+
+# The sparam bench on the extracted core with 100 mismatch samples at tt, outside CI
+mismatch: netlist layout build/python.stamp
+	signoff sim signoff/ondalo.toml sparam --corner tt --samples 100 -j 8 --out build/mismatch
+	$(PYTHON) -m ondalo.records mismatch build/mismatch/spec/sparam
 
 clean:
 	rm -rf build

@@ -48,8 +48,8 @@ Findings on the plan
    * - 7
      - Model. Equations (9) and (10) assume an ideal coupler, and an RC fitted with the inductor counts it twice.
      - medium
-     - Not built yet. The reduction with a full four-port and unequal terminations is in ``ondalo/reduction.py`` with its tests; the model and its bench are listed in signoff/pending.
-     - rows model_low and model_high (pending); tests/test_reduction.py
+     - The model bench runs the coupler model alone as a four-port and the extracted core without its inductors, fits each termination as a parallel RC per code over 80 to 100 GHz, adds the inductor once from its L and Q, and reduces the four-port with the two unequal terminations (``ondalo/model.py``). The reduction is checked against scikit-rf's own connection of two one-ports to a lossy, leaky four-port.
+     - rows model_low and model_high at every corner; tests/test_model.py and tests/test_reduction.py
    * - 8
      - Coupler loss slope. A ladder with plain series R was expected to give a flat loss.
      - medium
@@ -106,8 +106,8 @@ The plan for the drawn core, the model and the datasheet was reviewed before the
    * - 13
      - Model fault the model can't see. The model reads the coupler model and the extracted core, so a slip inside either moves model and simulation together.
      - medium
-     - Not built yet. The model fault will be a slip in what the model does not read: the drain inductor instances or the port wiring of ``spice/ondalo.sp``.
-     - model_fault in signoff/pending
+     - The model fault is a copy slip in ``spice/ondalo.sp``, which the model never reads: the second drain inductor is a copy of the first with only its name changed, so both sit on da and db has none. A stale inductor value was tried first and can't serve, because 210 pH in place of 255 pH on one drain moves the model's |S21| at 90 GHz at tt by at most 0.37 dB (code 15).
+     - the model fault of signoff/ondalo.toml, caught by model_low (2.04 dB at slow_hot, ``signoff sim signoff/ondalo.toml model --corner slow_hot`` on a patched copy)
    * - 14
      - Layout fault that changes nothing simulated. Mismatch in ngspice has no position term, so the pair placed AABB instead of ABBA keeps every figure.
      - medium

@@ -1,12 +1,14 @@
 """Long records of the model outside CI: the fine gate sweep, the spectra, and a mismatch run."""
 
 import argparse
+import csv
+import tomllib
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import model, model_bench, sparam, taps
+from . import crossings, model, model_bench, sparam, taps
 from .wrdata import DataError
 
 CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
@@ -81,6 +83,32 @@ def mismatch(bench_folder):
     return {name: (min(values), float(np.median(values)), max(values), len(values)) for name, values in figures.items()}
 
 
+def characteristics(values_csv, limits_path=Path("signoff/ondalo.limits.toml"), project_path=Path("signoff/ondalo.toml")):
+    """An RST list-table of every row at the five corners and over the samples, from a run's values.csv."""
+    with open(limits_path, "rb") as stream:
+        limits = tomllib.load(stream)
+    with open(project_path, "rb") as stream:
+        rows = limits["spec"] + tomllib.load(stream).get("spec", [])
+    printed = {}
+    with open(values_csv) as stream:
+        for entry in csv.DictReader(stream):
+            where = "samples" if "sample" in entry["where"] else entry["where"]
+            printed.setdefault(entry["row"], {}).setdefault(where, []).append(entry["value"])
+    if not printed:
+        raise DataError(f"{values_csv}: no rows")
+
+    places = CORNERS + ["samples"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {place}" for place in places]
+    for row in rows:
+        found = printed.get(row["name"], {})
+        limit = crossings.limit_text(dict(row, stretch=False)) + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {row['name']}", f"     - {limit}"]
+        lines += [f"     - {float(crossings.worst(row, found[place])):.4g}" if place in found else "     -"
+                  for place in places]
+    return "\n".join(lines)
+
+
 def model_records(root, taps_root):
     print("Model gate sweep at 90 GHz (1 mV steps) and the model against the taps bench")
     print()
@@ -120,14 +148,16 @@ def mismatch_record(bench_folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["model", "mismatch"])
+    parser.add_argument("record", choices=["model", "mismatch", "characteristics"])
     parser.add_argument("paths", nargs="+", type=Path)
     arguments = parser.parse_args()
     try:
         if arguments.record == "model":
             model_records(*arguments.paths)
-        else:
+        elif arguments.record == "mismatch":
             mismatch_record(*arguments.paths)
+        else:
+            print(characteristics(*arguments.paths))
     except (DataError, OSError, ValueError, TypeError) as error:
         sys.exit(f"error: {error}")
 

@@ -34,7 +34,7 @@ vdd is 3.0 to 3.6 V, vref is 1.2 V, and the code bits are pins at vdd levels. Co
 
 ## Results
 
-Every figure below comes from the extracted layout: each bench simulates the flat Magic extraction of the drawn core (leaves and wiring, capacitance only), with the coupler and drain inductor models outside it. They are taken from the sign-off run of `.ci/run` on a clean clone on 2026-12-23 (commit "Crossings record takes the worst printed figure; extracted crossings recorded"), over the five corners of the specification (tt, slow_hot, slow_cold, fast_cold, fast_hot) and 20 mismatch samples at tt. The worst value is given with its corner.
+Every figure below comes from the extracted layout: each bench simulates the flat Magic extraction of the drawn core (leaves and wiring, capacitance only), with the coupler and drain inductor models outside it. They are taken from the sign-off run `signoff run signoff/ondalo.toml` of 2026-12-23 at commit "Loaded-coupler model, its command bench with the control path's noise, and the model fault", over the five corners of the specification (tt, slow_hot, slow_cold, fast_cold, fast_hot) and 20 mismatch samples at tt. The worst value is given with its corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure at every corner.
 
 | Figure | Limit | Worst | Corner |
 |---|---|---|---|
@@ -55,11 +55,12 @@ Every figure below comes from the extracted layout: each bench simulates the fla
 | Gate peak, power-up included | at most 1.32 V | 1.202 V | fast_cold |
 | Start-up error at code 8, 1 us and 10 ms ramps | 0 to 10 mV | 0.004 to 0.026 mV | slow_cold to fast_hot |
 | Bare channel at the code 15 gate (printed only) | 30 ohm or more, gates nothing | 36.8 ohm | fast_cold |
-| Model against the transistors | 0.5 dB and 1.5 dB | not built yet | |
+| Model \|S21\| at 90 GHz against the extracted element, codes 0 to 12 | at most 0.5 dB | 0.021 dB | slow_hot |
+| Model \|S21\| at 90 GHz against the extracted element, codes 13 to 15 | at most 1.5 dB | 0.025 dB | fast_cold |
 
-Both planted faults are caught on the extracted core: the control-path fault (b3 and b3b exchanged in the DAC schematic and layout) puts the code 0 gate at 0.83 V, and the layout fault (MA's source strap drawn across its rppd) takes fast_cold code 15 to 36.1 ohm.
+Three planted faults are caught on the extracted core, each a patch that the sign-off run applies to a copy. The control-path fault (b3 and b3b exchanged in the DAC schematic and layout) puts the code 0 gate at 0.83 V. The model fault (the second drain inductor of `spice/ondalo.sp` copied from the first, so both sit on da) moves the element 1.7 to 2.0 dB away from the model, which does not read that file. The layout fault (MA's source strap drawn across its rppd) takes fast_cold code 15 to 36.1 ohm.
 
-The model rows are not built yet; signoff/pending lists them with every other open part. The crossing corners (ss devices with bcs passives, ff devices with wcs passives) are recorded in doc/crossings.rst.
+The crossing corners (ss devices with bcs passives, ff devices with wcs passives) are recorded in doc/crossings.rst, and the long records of the model and the 100-sample mismatch run in doc/records.rst.
 
 ## Layout
 
@@ -81,6 +82,15 @@ Each drawn cell has its own configuration of kind analog, with DRC in the kit's 
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
+On a fresh machine with those tools, two commands set the project up: the first installs the Python packages, the second netlists the schematics and draws the cells into build/.
+
+```
+python3 -m pip install -r requirements.txt
+make netlist layout
+```
+
+The test command, which CI runs, is `make check`.
+
 | Command | What it does |
 |---|---|
 | `make sim` | netlists and draws the cells, installs the Python packages, runs the sparam bench at tt over all 16 codes and prints the code table |
@@ -90,6 +100,9 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK un
 | `make picture` | draws doc/core_layout.png from build/layout with KLayout |
 | `make taps` | sweeps the gate voltage at the five corners on the extracted termination and proposes the DAC taps (equal dB steps at tt, checked for rises at every corner) |
 | `make crossings` | runs each block's benches at the four crossing corners, outside CI, and prints the table of doc/crossings.rst |
+| `make plots` | draws the datasheet's PNGs in doc/ from the last sign-off run in build/signoff/ondalo |
+| `make records` | runs the model bench at the five corners and prints the model's fine gate sweep and spectra for doc/records.rst, outside CI |
+| `make mismatch` | runs the sparam bench with 100 mismatch samples at tt and prints its summary for doc/records.rst, outside CI |
 
 `.ci/run` installs what CI needs (make and patch from Debian when missing, and the Python packages), checks that the EDA tools and the kit are there, and runs `make check` on every landing. That run took 17 minutes on 8 cores (101 CPU minutes, most of them ngspice on the extracted core).
 
@@ -101,7 +114,7 @@ The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK un
 | spice/ | ondalo_core, ondalo, coupler and inductor models |
 | layout/ | Magic Tcl scripts, one a cell, and the GDS post-step and picture scripts |
 | benches/ | ngspice testbenches of the configurations in signoff/ |
-| ondalo/ | Python post scripts of the benches, the loaded-coupler reduction, the tap choice and the crossings configuration |
+| ondalo/ | Python post scripts of the benches, the loaded-coupler reduction and model, the model bench, the noise readers, the tap choice, the crossings configuration, the long records and the plots |
 | tests/ | pytest, with tests/cases/ and the planted faults under tests/faults/ |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures, crossings, and the layout picture |
+| doc/ | datasheet, design review, design failures, crossings, long records, and the PNGs of the datasheet |
