@@ -8,7 +8,7 @@ The design
 
 A 3-dB backward coupled-line coupler takes the test signal at p1 (coupler port I). Its coupled and direct ports (II and III) are each loaded by a termination: a common-source sg13_lv_nmos with a 25 ohm rppd resistor in its source and a shunt inductor on its drain. p2 is the coupler's isolated port IV, so p2 receives only what the two terminations reflect, plus the coupler's own leak. With both devices in cutoff, each drain is a small capacitance that the inductor resonates at 90 GHz. Both waves are reflected almost fully, they recombine at p2, and the element is a through whose loss is about two passes of the coupler. As the gate voltage rises, each channel conducts, the reflection falls, and at code 15 each termination sits a little above 50 ohm. Both waves are then absorbed, so p1 and p2 are both matched and little reaches p2.
 
-The gate voltage comes from the core's own control path. A string of 120 equal rhigh units between vss and vref feeds a tree of hv transmission gates, so the code bits b3 to b0 pick one of 16 taps. An hv two-stage Miller amplifier wired as a follower copies the tap onto ctl, and two 40 kohm rhigh resistors carry ctl to the two gates (ga and gb), with 1 pF on ctl. At 90 GHz the gates float behind those resistors. The taps are not equally spaced in voltage. They were chosen from a sweep of |S21| against the gate voltage on the extracted termination (``make taps``), so that |S21| at 90 GHz falls in nearly equal dB steps at tt and never rises from one code to the next at any corner.
+The gate voltage comes from the core's own control path. A string of 120 equal rhigh units between vss and vref feeds a tree of hv transmission gates, so the code bits b3 to b0 pick one of 16 taps. An hv two-stage Miller amplifier wired as a follower copies the tap onto ctl, and two 40 kohm rhigh resistors carry ctl to the two gates (ga and gb), with 1 pF on ctl. At 90 GHz the gates float behind those resistors. The taps are not equally spaced in voltage. They were chosen from a sweep of \|S21\| against the gate voltage on the extracted termination (``make taps``), so that \|S21\| at 90 GHz falls in nearly equal dB steps at tt and never rises from one code to the next at any corner.
 
 ::
 
@@ -293,17 +293,17 @@ Every figure in this section comes from the extracted layout. Each bench simulat
      - 47.67
      -
 
-The S-parameter rows are taken over 80 to 100 GHz unless they name 90 GHz. The step rows use |S21| at 90 GHz. ron_code15 is the parallel resistance 1/Re(Y) of each termination at 90 GHz with its inductor, the lower of the two. channel15 is the bare channel of one device at the code 15 gate, from bare kit devices of the same size, and is printed for information only.
+The S-parameter rows are taken over 80 to 100 GHz unless they name 90 GHz. The step rows use \|S21\| at 90 GHz. ron_code15 is the parallel resistance 1/Re(Y) of each termination at 90 GHz with its inductor, the lower of the two. channel15 is the bare channel of one device at the code 15 gate, from bare kit devices of the same size, and is printed for information only.
 
 .. image:: s21_vs_code.png
    :alt: |S21| at 90 GHz against code at the five corners
 
-|S21| at 90 GHz against code at the five corners (sparam bench, extracted, same run).
+\|S21\| at 90 GHz against code at the five corners (sparam bench, extracted, same run).
 
 .. image:: sparam_tt.png
    :alt: |S21| and return loss against frequency for every code at tt
 
-|S21| and return loss from 80 to 100 GHz for every code at tt (sparam bench, extracted, same run).
+\|S21\| and return loss from 80 to 100 GHz for every code at tt (sparam bench, extracted, same run).
 
 .. image:: compression.png
    :alt: Output power and gain against input power at code 0
@@ -366,7 +366,7 @@ The drawn core is 14,898 um² (sign-off figure ondalo_core.area_um2 of the ondal
 Model
 -----
 
-The Python model (``ondalo/model.py``) describes the element as the coupler's four-port closed by two terminations. At each corner the model bench simulates the coupler model alone as a four-port and the extracted core without the inductors, fits each termination as a parallel RC for every code over 80 to 100 GHz, adds the inductor once from its L and Q, and reduces the four-port with the two terminations, which may differ. This is equations (9) and (10) of the Through-Load element paper generalised to a coupler with its own loss, leak and mismatch. The same bench simulates the whole element and compares |S21| at 90 GHz code by code.
+The Python model (``ondalo/model.py``) describes the element as the coupler's four-port closed by two terminations. At each corner the model bench simulates the coupler model alone as a four-port and the extracted core without the inductors, fits each termination as a parallel RC for every code over 80 to 100 GHz, adds the inductor once from its L and Q, and reduces the four-port with the two terminations, which may differ. This is equations (9) and (10) of the Through-Load element paper generalised to a coupler with its own loss, leak and mismatch. The same bench simulates the whole element and compares \|S21\| at 90 GHz code by code.
 
 The worst difference at each corner, from the model bench of the same sign-off run, against 0.5 dB for codes 0 to 12 and 1.5 dB for codes 13 to 15 in the specification:
 
@@ -397,18 +397,18 @@ The fits are close because the extracted core holds the same terminations in bot
 .. image:: model_vs_extracted.png
    :alt: Model against the extracted element
 
-Model and extracted |S21| at 90 GHz at tt, and the difference at the five corners (model bench, same run).
+Model and extracted \|S21\| at 90 GHz at tt, and the difference at the five corners (model bench, same run).
 
-Between the codes the model interpolates each termination's R and C in the gate voltage (monotone cubic in log R and in C). Over a sweep in 1 mV steps from the code 0 gate to the code 15 gate, the model's |S21| at 90 GHz falls at every step at every corner, and its steepest slope is 19 to 26 dB/V. The taps bench simulates the extracted termination and gate network alone at every string unit. At the codes' gates the model agrees with it within 0.03 dB, but between code 0 and code 1 (gates of 0.3 to 0.4 V, where no code sits) the interpolation is up to 0.51 dB off at fast_hot. Over 80 to 100 GHz the model follows the element within 0.07 dB at every code and corner. These long records come from ``make records`` and are kept in the long-records document of doc/.
+Between the codes the model interpolates each termination's R and C in the gate voltage (monotone cubic in log R and in C). Over a sweep in 1 mV steps from the code 0 gate to the code 15 gate, the model's \|S21\| at 90 GHz falls at every step at every corner, and its steepest slope is 19 to 26 dB/V. The taps bench simulates the extracted termination and gate network alone at every string unit. At the codes' gates the model agrees with it within 0.03 dB, but between code 0 and code 1 (gates of 0.3 to 0.4 V, where no code sits) the interpolation is up to 0.51 dB off at fast_hot. Over 80 to 100 GHz the model follows the element within 0.07 dB at every code and corner. These long records come from ``make records`` and are kept in the long-records document of doc/.
 
 Noise
 -----
 
-The element is passive at RF, so its noise figure equals its loss: from 1.3 dB at code 0 to about 16.5 dB at code 15 at tt, the |S21| of the table above.
+The element is passive at RF, so its noise figure equals its loss: from 1.3 dB at code 0 to about 16.5 dB at code 15 at tt, the \|S21\| of the table above.
 
-Noise on the gate modulates the attenuation, so the control path adds AM noise to the test signal. The model bench runs .noise on the extracted DAC, buffer and gate network at each corner (Sparse 1.3, because KLU refuses .noise), takes the gate noise density at ga, and scales it by the slope (1/|S21|) d|S21|/dVg of the model at codes 1, 8 and 14. The single-sideband AM noise is then L(f) = 10 log10(S_a/2), with S_a the spectrum of the fractional amplitude.
+Noise on the gate modulates the attenuation, so the control path adds AM noise to the test signal. The model bench runs .noise on the extracted DAC, buffer and gate network at each corner (Sparse 1.3, because KLU refuses .noise), takes the gate noise density at ga, and scales it by the slope (1/\|S21\|) d\|S21\|/dVg of the model at codes 1, 8 and 14. The single-sideband AM noise is then L(f) = 10 log10(S_a/2), with S_a the spectrum of the fractional amplitude.
 
-Figures from the model bench of the same sign-off run (extracted DAC, buffer and gate network). The rhigh share is the part of the gate noise power that comes from rhigh resistors:
+Figures from the model bench of the same sign-off run. The gate noise is simulated on the extracted DAC, buffer and gate network, and the slope comes from the model. The rhigh share is the part of the gate noise power that comes from rhigh resistors:
 
 .. list-table::
    :header-rows: 1
@@ -586,7 +586,7 @@ At code 0 the signal crosses the coupler twice, once towards the terminations an
    :header-rows: 1
 
    * - Case
-     - |S21| at 90 GHz
+     - \|S21\| at 90 GHz
    * - One matched pass, port I into ports II and III
      - -0.60 dB
    * - Two matched passes

@@ -33,7 +33,7 @@ Findings on the plan
    * - 4
      - Leak null below code 12. Equal steps at tt put codes 11 and 12 past the null at fast_cold, a rise of up to 20 dB.
      - medium
-     - Taps were chosen from a sweep of the gate voltage at all five corners. |S21| falls at every step up to vref at every corner, so the null is never reached. The largest rise over codes 0 to 12 is -0.165 dB (slow_cold).
+     - Taps were chosen from a sweep of the gate voltage at all five corners. \|S21\| falls at every step up to vref at every corner, so the null is never reached. The largest rise over codes 0 to 12 is -0.165 dB (slow_cold).
      - rows rise_max (every corner) and rise_max_mismatch (20 samples)
    * - 5
      - Code 0 budget. 15 to 30 fF of drain and a series-R inductor give 2.4 to 3.0 dB at 80 GHz.
@@ -106,7 +106,7 @@ The plan for the drawn core, the model and the datasheet was reviewed before the
    * - 13
      - Model fault the model can't see. The model reads the coupler model and the extracted core, so a slip inside either moves model and simulation together.
      - medium
-     - The model fault is a copy slip in ``spice/ondalo.sp``, which the model never reads: the second drain inductor is a copy of the first with only its name changed, so both sit on da and db has none. A stale inductor value was tried first and can't serve, because 210 pH in place of 255 pH on one drain moves the model's |S21| at 90 GHz at tt by at most 0.37 dB (code 15).
+     - The model fault is a copy slip in ``spice/ondalo.sp``, which the model never reads: the second drain inductor is a copy of the first with only its name changed, so both sit on da and db has none. A stale inductor value was tried first and can't serve, because 210 pH in place of 255 pH on one drain moves the model's \|S21\| at 90 GHz at tt by at most 0.37 dB (code 15).
      - the model fault of signoff/ondalo.toml, caught by model_low (2.04 dB at slow_hot, ``signoff sim signoff/ondalo.toml model --corner slow_hot`` on a patched copy)
    * - 14
      - Layout fault that changes nothing simulated. Mismatch in ngspice has no position term, so the pair placed AABB instead of ABBA keeps every figure.

@@ -65,7 +65,7 @@ Design attempts
 
 Every row that needed more than one try is recorded here with the change, the figure and the run, and whether the figure comes from the schematic or the extracted layout.
 
-.. list-table:: Code 15 |S21| at 90 GHz, typical (s21_code15_90_tt, stretch bound -16 dB)
+.. list-table:: Code 15 \|S21\| at 90 GHz, typical (s21_code15_90_tt, stretch bound -16 dB)
    :header-rows: 1
 
    * - Attempt

@@ -8,7 +8,7 @@ Model over the gate voltage and the band
 
 ``make records`` runs the taps bench and the model bench at the five corners (``signoff sim signoff/ondalo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/records``) and prints the tables below with ``python3 -m ondalo.records model``. The run was made on 2026-12-23 at commit "Loaded-coupler model, its command bench with the control path's noise, and the model fault".
 
-The first table sweeps both gates together in 1 mV steps from the code 0 gate to the code 15 gate and evaluates the model's |S21| at 90 GHz. Between the codes the model interpolates each termination's R and C (monotone cubic in log R and in C), so the sweep shows that the interpolation never turns |S21| upwards. The largest rise is the largest change from one step to the next, so a negative value means that |S21| falls at every step. The last column compares the model at each string unit (vref/120) with the taps bench, which simulates the extracted termination and gate network alone. At the codes' own gates the two agree within 0.03 dB at tt and fast_hot, so the core's wiring, which the taps bench lacks, moves little. The largest differences (0.34 dB at tt, 0.51 dB at fast_hot) sit between code 0 and code 1, at gates of 0.3 to 0.4 V, where the model has no code to lean on for half a volt. No code sits there, so no row is touched, but the model's AM slope is not to be trusted in that gap.
+The first table sweeps both gates together in 1 mV steps from the code 0 gate to the code 15 gate and evaluates the model's \|S21\| at 90 GHz. Between the codes the model interpolates each termination's R and C (monotone cubic in log R and in C), so the sweep shows that the interpolation never turns \|S21\| upwards. The largest rise is the largest change from one step to the next, so a negative value means that \|S21\| falls at every step. The last column compares the model at each string unit (vref/120) with the taps bench, which simulates the extracted termination and gate network alone. At the codes' own gates the two agree within 0.03 dB at tt and fast_hot, so the core's wiring, which the taps bench lacks, moves little. The largest differences (0.34 dB at tt, 0.51 dB at fast_hot) sit between code 0 and code 1, at gates of 0.3 to 0.4 V, where the model has no code to lean on for half a volt. No code sits there, so no row is touched, but the model's AM slope is not to be trusted in that gap.
 
 ::
 
@@ -63,4 +63,4 @@ Mismatch on the extracted core
    ==================  =========  =========  =========  =======
 
 
-Every sample meets every row that the sparam bench prints. The worst return loss is 23.03 dB (sample 96) against 10 dB, and the largest rise over codes 0 to 12 is -0.79 dB (sample 30), so |S21| still falls by at least 0.79 dB at every step of every sample. Code 15 at 90 GHz spreads over 0.4 dB, from -16.62 to -16.22 dB, and the -16 dB stretch row is met in every sample.
+Every sample meets every row that the sparam bench prints. The worst return loss is 23.03 dB (sample 96) against 10 dB, and the largest rise over codes 0 to 12 is -0.79 dB (sample 30), so \|S21\| still falls by at least 0.79 dB at every step of every sample. Code 15 at 90 GHz spreads over 0.4 dB, from -16.62 to -16.22 dB, and the -16 dB stretch row is met in every sample.
