@@ -17,6 +17,10 @@ rb1 s1 b1 1k
 rb2 s2 b2 1k
 rb3 s3 b3 1k
 
+* keepopinfo keeps the operating point of each sp run as the plot before it, so the
+* gate voltages come without a second operating point, which would double the run.
+.option keepopinfo
+
 * The ports hold both drains at 0 V, as the inductors do in the element.
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
 vpa da 0 dc 0 ac 1 portnum 1 z0 50
@@ -29,10 +33,10 @@ set wr_vecnames
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset
-  op
-  wrdata gates_code{$k}.txt v(xcore.ga) v(xcore.gb)
   sp lin 21 80e9 100e9
   wrdata termination_code{$k}.txt s_1_1 s_2_1 s_1_2 s_2_2
+  setplot previous
+  wrdata gates_code{$k}.txt v(xcore.ga) v(xcore.gb)
   destroy all
 end
 .endc
