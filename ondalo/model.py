@@ -8,10 +8,9 @@ import skrf
 from scipy.interpolate import PchipInterpolator
 
 from .reduction import terminate
-from .wrdata import DataError, read
+from .sparam import CENTRE, FREQUENCIES
+from .wrdata import DataError, check_sweep, read
 
-FREQUENCIES = np.linspace(80e9, 100e9, 21)
-CENTRE = 90e9
 REFERENCE = 50.0
 PORTS = 4
 
@@ -21,9 +20,7 @@ PORTS = 4
 def coupler_network(path, frequencies=FREQUENCIES):
     """The coupler's 4-port from a wrdata file with s_1_1 to s_4_4 over frequencies."""
     frequency, vectors = read(path)
-    if len(frequency) != len(frequencies) or not np.allclose(frequency, frequencies, rtol=1e-6):
-        raise DataError(f"{path}: the sweep is not {len(frequencies)} points from "
-                        f"{frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz")
+    check_sweep(path, frequency, frequencies)
 
     s = np.zeros((len(frequency), PORTS, PORTS), complex)
     for row in range(PORTS):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, noise, sparam
-from .wrdata import DataError, read
+from .wrdata import DataError, check_sweep, read
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -22,8 +22,12 @@ DECKS = {
 CODES = range(16)
 LOW_CODES = range(0, 13)
 HIGH_CODES = range(13, 16)
-NOISE_CODES = (1, 8, 14)
 NOISE_REPORT_HZ = (1e3, 1e6)
+
+# headers of the tables that the bench leaves in its run folder, for the datasheet figures
+CODE_COLUMNS = ["code", "gate_a_v", "gate_b_v", "resistance_a_ohm", "capacitance_a_ff",
+                "resistance_b_ohm", "capacitance_b_ff", "model_s21_db", "simulated_s21_db"]
+NOISE_COLUMNS = ["frequency_hz", "code", "gate_noise_v_rthz", "am_noise_dbc_hz"]
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -83,8 +87,7 @@ def read_terminations(folder):
     for code in CODES:
         _, gates = read(folder / f"gates_code{code}.txt", complex_values=False)
         frequency, vectors = read(folder / f"termination_code{code}.txt")
-        if len(frequency) != len(model.FREQUENCIES) or not np.allclose(frequency, model.FREQUENCIES, rtol=1e-6):
-            raise DataError(f"termination code {code}: the sweep is not 80 to 100 GHz in 1 GHz steps")
+        check_sweep(f"termination code {code}", frequency, model.FREQUENCIES)
         try:
             terminations[code] = (float(gates["v(xcore.ga)"][0]), float(gates["v(xcore.gb)"][0]),
                                   vectors["s_1_1"], vectors["s_2_2"])
@@ -114,17 +117,10 @@ def model_s21(coupler, fits, inductor):
     return through
 
 
-def centre_index(frequency):
-    index = int(np.argmin(np.abs(np.asarray(frequency) - model.CENTRE)))
-    if abs(frequency[index] - model.CENTRE) > 1e6:
-        raise DataError("the sweep has no point at 90 GHz")
-    return index
-
-
 def coupler_passes(coupler):
     """|S21| in dB at 90 GHz of the coupler with ports II and III open, shorted and matched,
     and the loss of one matched pass from port I into ports II and III."""
-    centre = centre_index(coupler.f)
+    centre = sparam.centre_index(coupler.f)
     s = coupler.s[centre]
     figures = {}
     for name, gamma in (("open", 1.0), ("short", -1.0), ("matched", 0.0)):
@@ -144,11 +140,14 @@ def interpolations(fits):
     return termination_a, termination_b
 
 
+def offset_label(offset):
+    return f"{offset / 1e3:g}khz" if offset < 1e6 else f"{offset / 1e6:g}mhz"
+
+
 def write_codes(path, fits, modelled, simulated):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["code", "gate_a_v", "gate_b_v", "resistance_a_ohm", "capacitance_a_ff",
-                         "resistance_b_ohm", "capacitance_b_ff", "model_s21_db", "simulated_s21_db"])
+        writer.writerow(CODE_COLUMNS)
         for code in CODES:
             gate_a, gate_b, resistance_a, capacitance_a, resistance_b, capacitance_b = fits[code]
             writer.writerow([code, f"{gate_a:.6f}", f"{gate_b:.6f}", f"{resistance_a:.3f}", f"{capacitance_a * 1e15:.4f}",
@@ -159,7 +158,7 @@ def write_codes(path, fits, modelled, simulated):
 def write_am_noise(path, spectra):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["frequency_hz", "code", "gate_noise_v_rthz", "am_noise_dbc_hz"])
+        writer.writerow(NOISE_COLUMNS)
         for code, (frequency, density, dbc) in spectra.items():
             for row in zip(frequency, density, dbc):
                 writer.writerow([f"{row[0]:.6g}", code, f"{row[1]:.6e}", f"{row[2]:.3f}"])
@@ -193,16 +192,22 @@ def main():
         sys.exit(f"error: {error}")
 
 
+def load_model(folder):
+    """(coupler, fits, inductor) of the model from the block runs in one run folder."""
+    coupler = model.coupler_network(folder / "coupler.txt")
+    fits = fit_terminations(read_terminations(folder))
+    inductor = model.read_inductor(ROOT / "spice/ind_drain.sp")
+    return coupler, fits, inductor
+
+
 def report(folder, netlist):
     """The model against the element, the noise and the coupler figures, printed."""
-    coupler = model.coupler_network(folder / "coupler.txt")
-    inductor = model.read_inductor(ROOT / "spice/ind_drain.sp")
-    fits = fit_terminations(read_terminations(folder))
+    coupler, fits, inductor = load_model(folder)
     element = sparam.load(folder)
-    gate_noise = noise.read_gate_noise(folder, NOISE_CODES)
+    gate_noise = noise.read_gate_noise(folder)
 
     # model and element at 90 GHz
-    centre = centre_index(coupler.f)
+    centre = sparam.centre_index(coupler.f)
     modelled = {code: sparam.db(value[centre]) for code, value in model_s21(coupler, fits, inductor).items()}
     simulated = {code: sparam.db(element[code][1][centre]) for code in CODES}
     error_db = {code: abs(modelled[code] - simulated[code]) for code in CODES}
@@ -217,24 +222,23 @@ def report(folder, netlist):
     # noise: the passive part is the loss, AM noise comes through the gate
     termination_a, termination_b = interpolations(fits)
     spectra = {}
-    for code in NOISE_CODES:
+    for code in noise.CODES:
         gate = 0.5 * (fits[code][0] + fits[code][1])
         slope = model.am_slope(coupler, termination_a, termination_b, inductor, gate)
         frequency, density = gate_noise[code]
         spectra[code] = (frequency, density, noise.am_noise_dbc(density, slope))
         print(f"am_slope_code{code}_per_v = {slope:.4f}")
         for offset in NOISE_REPORT_HZ:
-            at = int(np.argmin(np.abs(np.log(frequency / offset))))
-            label = f"{offset / 1e3:g}khz" if offset < 1e6 else f"{offset / 1e6:g}mhz"
-            print(f"gate_noise_code{code}_{label}_nv = {density[at] * 1e9:.3f}")
-            print(f"am_noise_code{code}_{label}_dbc = {spectra[code][2][at]:.2f}")
+            label = offset_label(offset)
+            print(f"gate_noise_code{code}_{label}_nv = {noise.spot(frequency, density, offset) * 1e9:.3f}")
+            print(f"am_noise_code{code}_{label}_dbc = {noise.spot(frequency, spectra[code][2], offset):.2f}")
     write_am_noise(folder / "am_noise.csv", spectra)
 
     # rhigh contributions, so that a resistor that makes no noise shows
-    for code in NOISE_CODES:
+    for code in noise.CODES:
         for offset in NOISE_REPORT_HZ:
             rows = noise.contributions(folder, netlist, code, at=offset)
-            label = f"{offset / 1e3:g}khz" if offset < 1e6 else f"{offset / 1e6:g}mhz"
+            label = offset_label(offset)
             write_contributions(folder / f"noise_contributions_code{code}_{label}.csv", rows)
             resistors = [row for row in rows if row[1] == "rhigh"]
             silent = [row[0] for row in resistors if row[2] == 0]
@@ -248,8 +252,6 @@ def report(folder, netlist):
         print(f"{name} = {value:.4f}")
     print(f"err_low_db = {max(error_db[code] for code in LOW_CODES):.4f}")
     print(f"err_high_db = {max(error_db[code] for code in HIGH_CODES):.4f}")
-
-
 
 
 if __name__ == "__main__":

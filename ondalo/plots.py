@@ -4,6 +4,7 @@ import argparse
 import csv
 import io
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -17,23 +18,22 @@ from matplotlib.colors import BoundaryNorm, ListedColormap
 from matplotlib.ticker import FuncFormatter, LogLocator, MultipleLocator
 from PIL import Image
 
-from . import compress, sparam
+from . import compress, model_bench, noise, sparam
+from .records import CORNERS, LIMITS
 from .wrdata import DataError
 
 RUN = Path("build/signoff/ondalo/spec")
 DOC = Path("doc")
-CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 TYPICAL = "tt"
 CODES = list(sparam.CODES)
 
-MODEL_COLUMNS = ["code", "gate_a_v", "gate_b_v", "resistance_a_ohm", "capacitance_a_ff",
-                 "resistance_b_ohm", "capacitance_b_ff", "model_s21_db", "simulated_s21_db"]
-NOISE_COLUMNS = ["frequency_hz", "code", "gate_noise_v_rthz", "am_noise_dbc_hz"]
-NOISE_CODES = (1, 8, 14)
-NOISE_BAND_HZ = (10.0, 10e6)
 
-# Model error limit in dB up to each last code
-MODEL_LIMITS_DB = ((12, 0.5), (15, 1.5))
+def model_limits(path=LIMITS):
+    """((last code, model error limit in dB), ...) of the locked rows model_low and model_high."""
+    with open(path, "rb") as stream:
+        bounds = {row["name"]: row.get("max") for row in tomllib.load(stream)["spec"]}
+    return ((model_bench.LOW_CODES[-1], bounds["model_low"]), (model_bench.HIGH_CODES[-1], bounds["model_high"]))
+
 
 SIZE = (6.0, 3.5)
 DPI = 100
@@ -106,7 +106,7 @@ def compression_sweep(run, corner):
 
 def model_codes(run, corner):
     path = corner_folder(run, "model", corner) / "model_codes.csv"
-    table = read_table(path, MODEL_COLUMNS)
+    table = read_table(path, model_bench.CODE_COLUMNS)
     if len(table["code"]) != len(CODES) or not np.array_equal(np.sort(table["code"]), CODES):
         raise DataError(f"{path}: the rows are not codes 0 to {CODES[-1]}, one each")
     order = np.argsort(table["code"])
@@ -114,12 +114,12 @@ def model_codes(run, corner):
 
 
 def am_noise_table(run):
-    """{code: (frequency, gate noise, AM noise)} over NOISE_BAND_HZ for NOISE_CODES at tt."""
+    """{code: (frequency, gate noise, AM noise)} over the noise band for the noise codes at tt."""
     path = corner_folder(run, "model", TYPICAL) / "am_noise.csv"
-    table = read_table(path, NOISE_COLUMNS)
-    low, high = NOISE_BAND_HZ
+    table = read_table(path, model_bench.NOISE_COLUMNS)
+    low, high = noise.BAND
     curves = {}
-    for code in NOISE_CODES:
+    for code in noise.CODES:
         rows = table["code"] == code
         frequency = table["frequency_hz"][rows]
         if len(frequency) < 2:
@@ -133,10 +133,6 @@ def am_noise_table(run):
 
 
 # Drawing
-
-def centre_index():
-    return int(np.argmin(np.abs(sparam.FREQUENCIES - sparam.CENTRE)))
-
 
 def code_axis(axes):
     axes.set_xlabel("Code")
@@ -165,7 +161,7 @@ def save(figure, png):
 
 @matplotlib.rc_context(STYLE)
 def s21_vs_code(run, png):
-    centre = centre_index()
+    centre = sparam.centre_index()
     levels = {}
     for corner in CORNERS:
         sweeps = sparam_sweeps(run, corner)
@@ -245,8 +241,9 @@ def model_vs_extracted(run, png):
     for corner in CORNERS:
         difference = tables[corner]["model_s21_db"] - tables[corner]["simulated_s21_db"]
         error.plot(CODES, difference, marker=".", color=CORNER_COLORS[corner], label=corner)
-    edges = [CODES[0] - 0.5] + [last + 0.5 for last, _ in MODEL_LIMITS_DB]
-    limits = [limit for _, limit in MODEL_LIMITS_DB]
+    bounds = model_limits()
+    edges = [CODES[0] - 0.5] + [last + 0.5 for last, _ in bounds]
+    limits = [limit for _, limit in bounds]
     for sign in (1, -1):
         error.stairs([sign * limit for limit in limits], edges, color="gray", linestyle=":",
                      linewidth=1.2, baseline=None, label="limit" if sign > 0 else None)
@@ -269,7 +266,7 @@ def am_noise(run, png):
         color = CODE_MAP(CODE_NORM(code))
         am.semilogx(frequency, am_noise_dbc, color=color, label=f"code {code}")
         gate.loglog(frequency, gate_noise * 1e9, color=color, label=f"code {code}")
-    am.set_xlim(*NOISE_BAND_HZ)
+    am.set_xlim(*noise.BAND)
     am.set_xlabel("Offset frequency (Hz)")
     am.set_ylabel("AM noise (dBc/Hz)")
     gate.set_xlabel("Frequency (Hz)")

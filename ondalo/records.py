@@ -2,8 +2,8 @@
 
 import argparse
 import csv
-import tomllib
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,17 +11,11 @@ import numpy as np
 from . import crossings, model, model_bench, sparam, taps
 from .wrdata import DataError
 
-CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+LIMITS = model_bench.ROOT / "signoff/ondalo.limits.toml"
+with open(LIMITS, "rb") as stream:
+    CORNERS = [corner["name"] for corner in tomllib.load(stream)["corner"]]
 SWEEP_STEP_V = 1e-3
 VREF = 1.2
-
-
-def corner_model(folder):
-    """(coupler, fits, inductor) of one model bench run folder."""
-    coupler = model.coupler_network(folder / "coupler.txt")
-    fits = model_bench.fit_terminations(model_bench.read_terminations(folder))
-    inductor = model.read_inductor(model_bench.ROOT / "spice/ind_drain.sp")
-    return coupler, fits, inductor
 
 
 def gate_sweep(folder, taps_folder):
@@ -31,7 +25,7 @@ def gate_sweep(folder, taps_folder):
     gate voltage. The taps bench simulates the termination and gate network
     alone at every string unit, so it checks that interpolation.
     """
-    coupler, fits, inductor = corner_model(folder)
+    coupler, fits, inductor = model_bench.load_model(folder)
     termination_a, termination_b = model_bench.interpolations(fits)
     lowest = max(termination_a.lowest, termination_b.lowest)
     highest = min(termination_a.highest, termination_b.highest)
@@ -54,7 +48,7 @@ def gate_sweep(folder, taps_folder):
 
 def spectra(folder):
     """Worst |model - element| of |S21| over 80 to 100 GHz for each code, in dB."""
-    coupler, fits, inductor = corner_model(folder)
+    coupler, fits, inductor = model_bench.load_model(folder)
     modelled = model_bench.model_s21(coupler, fits, inductor)
     element = sparam.load(folder)
     return {code: float(np.max(np.abs(sparam.db(modelled[code]) - sparam.db(element[code][1]))))
@@ -83,7 +77,7 @@ def mismatch(bench_folder):
     return {name: (min(values), float(np.median(values)), max(values), len(values)) for name, values in figures.items()}
 
 
-def characteristics(values_csv, limits_path=Path("signoff/ondalo.limits.toml"), project_path=Path("signoff/ondalo.toml")):
+def characteristics(values_csv, limits_path=LIMITS, project_path=model_bench.ROOT / "signoff/ondalo.toml"):
     """An RST list-table of every row at the five corners and over the samples, from a run's values.csv."""
     with open(limits_path, "rb") as stream:
         limits = tomllib.load(stream)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wrdata import DataError, read
+from .wrdata import DataError, check_sweep, read
 
 CODES = range(16)
 FREQUENCIES = np.linspace(80e9, 100e9, 21)
@@ -18,13 +18,21 @@ def db(value):
     return 20 * np.log10(np.abs(value))
 
 
+def centre_index(frequency=FREQUENCIES):
+    """The index of the 90 GHz point of a sweep."""
+    frequency = np.asarray(frequency)
+    index = int(np.argmin(np.abs(frequency - CENTRE)))
+    if abs(frequency[index] - CENTRE) > 1e6:
+        raise DataError("the sweep has no point at 90 GHz")
+    return index
+
+
 def load(folder):
     """{code: (S11, S21, S12, S22) over FREQUENCIES} from sparam_codeK.txt, all 16 codes."""
     sweeps = {}
     for code in CODES:
         frequency, vectors = read(Path(folder) / f"sparam_code{code}.txt")
-        if len(frequency) != len(FREQUENCIES) or not np.allclose(frequency, FREQUENCIES, rtol=1e-6):
-            raise DataError(f"code {code}: the sweep is not 80 to 100 GHz in 1 GHz steps")
+        check_sweep(f"code {code}", frequency, FREQUENCIES)
         try:
             sweeps[code] = tuple(vectors[name] for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2"))
         except KeyError as missing:
@@ -37,7 +45,7 @@ def figures(sweeps):
     missing = [code for code in CODES if code not in sweeps]
     if missing:
         raise DataError(f"codes {missing} were not simulated")
-    centre = int(np.argmin(np.abs(FREQUENCIES - CENTRE)))
+    centre = centre_index()
     through = {code: db(sweeps[code][1]) for code in CODES}
     at_centre = np.array([through[code][centre] for code in CODES])
 
@@ -56,7 +64,7 @@ def figures(sweeps):
 
 def code_table(sweeps):
     """Rows of code, |S21| at 90 GHz, worst S11 and S22 over the band."""
-    centre = int(np.argmin(np.abs(FREQUENCIES - CENTRE)))
+    centre = centre_index()
     return [(code, db(sweeps[code][1][centre]), float(np.max(db(sweeps[code][0]))), float(np.max(db(sweeps[code][3]))))
             for code in CODES]
 

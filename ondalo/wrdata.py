@@ -7,6 +7,13 @@ class DataError(ValueError):
     """A result file that is missing, cut short or garbled."""
 
 
+def check_sweep(what, frequency, expected):
+    """Raise DataError unless frequency is the expected sweep, point for point."""
+    if len(frequency) != len(expected) or not np.allclose(frequency, expected, rtol=1e-6):
+        raise DataError(f"{what}: the sweep is not {len(expected)} points from "
+                        f"{expected[0] / 1e9:g} to {expected[-1] / 1e9:g} GHz")
+
+
 def read(path, complex_values=True):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
