@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -36,6 +37,16 @@ SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
 
 class BenchError(RuntimeError):
     """A block run that failed or left no result."""
+
+
+class Fit(NamedTuple):
+    """One code's gate voltages and the parallel RC fitted to each termination."""
+    gate_a: float
+    gate_b: float
+    resistance_a: float
+    capacitance_a: float
+    resistance_b: float
+    capacitance_b: float
 
 
 def expand(path, listed):
@@ -97,12 +108,12 @@ def read_terminations(folder):
 
 
 def fit_terminations(terminations):
-    """{code: (gate, R_a, C_a, R_b, C_b)}, each termination a parallel RC over the band."""
+    """{code: Fit}, each termination a parallel RC over the band."""
     fits = {}
     for code, (gate_a, gate_b, s11, s22) in terminations.items():
         resistance_a, capacitance_a = model.fit_rc(model.FREQUENCIES, model.port_admittance(s11))
         resistance_b, capacitance_b = model.fit_rc(model.FREQUENCIES, model.port_admittance(s22))
-        fits[code] = (gate_a, gate_b, resistance_a, capacitance_a, resistance_b, capacitance_b)
+        fits[code] = Fit(gate_a, gate_b, resistance_a, capacitance_a, resistance_b, capacitance_b)
     return fits
 
 
@@ -133,10 +144,12 @@ def coupler_passes(coupler):
 def interpolations(fits):
     """Gate interpolations of terminations A and B over the codes, each against its own gate."""
     codes = sorted(fits)
-    gate_a = [fits[code][0] for code in codes]
-    gate_b = [fits[code][1] for code in codes]
-    termination_a = model.GateInterpolation(gate_a, [fits[code][2] for code in codes], [fits[code][3] for code in codes])
-    termination_b = model.GateInterpolation(gate_b, [fits[code][4] for code in codes], [fits[code][5] for code in codes])
+    termination_a = model.GateInterpolation([fits[code].gate_a for code in codes],
+                                            [fits[code].resistance_a for code in codes],
+                                            [fits[code].capacitance_a for code in codes])
+    termination_b = model.GateInterpolation([fits[code].gate_b for code in codes],
+                                            [fits[code].resistance_b for code in codes],
+                                            [fits[code].capacitance_b for code in codes])
     return termination_a, termination_b
 
 
@@ -223,7 +236,7 @@ def report(folder, netlist):
     termination_a, termination_b = interpolations(fits)
     spectra = {}
     for code in noise.CODES:
-        gate = 0.5 * (fits[code][0] + fits[code][1])
+        gate = 0.5 * (fits[code].gate_a + fits[code].gate_b)
         slope = model.am_slope(coupler, termination_a, termination_b, inductor, gate)
         frequency, density = gate_noise[code]
         spectra[code] = (frequency, density, noise.am_noise_dbc(density, slope))

@@ -8,7 +8,6 @@ vp3 n3 0 dc 0 ac 0 portnum 3 z0 50
 vp4 n4 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 sp lin 21 80e9 100e9

@@ -31,7 +31,6 @@ xgn ctl ga gb 0 gatenet
 * compiled models name their noise sources with spaces, which wrdata cannot head
 * a column with, so those curves go to an ASCII raw file.
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set filetype=ascii

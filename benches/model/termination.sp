@@ -27,7 +27,6 @@ vpa da 0 dc 0 ac 1 portnum 1 z0 50
 vpb db 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
