@@ -2,20 +2,20 @@ Ondalo 1-dB compression at 90 GHz, code 0, by transient
 .param pin=-20
 .include ../spice/ondalo.sp
 
-* supplies
-vvdd vdd 0 {vdd}
-vvref vref 0 {vref}
+* supplies on the core's own ground, which meets node 0 only through the access return
+vvdd vdd vss {vdd}
+vvref vref vss {vref}
 
 * code 0, bits held low through 1 kohm
-rb0 b0 0 1k
-rb1 b1 0 1k
-rb2 b2 0 1k
-rb3 b3 0 1k
+rb0 b0 vss 1k
+rb1 b1 vss 1k
+rb2 b2 vss 1k
+rb3 b3 vss 1k
 
 * 50 ohm generator, available power pin in dBm
 vgen gen 0 dc 0 sin(0 {sqrt(400*1e-3*pow(10, pin/10))} 90e9)
 rgen gen p1 50
-xdut p1 p2 vdd 0 vref b0 b1 b2 b3 ondalo
+xdut p1 p2 vdd vss vref b0 b1 b2 b3 ondalo
 rload p2 0 50
 
 * 300 ps is 27 periods, so the drain tanks (loaded Q under 15) have settled

@@ -4,21 +4,21 @@ Ondalo S-parameters over all 16 codes, 80 to 100 GHz
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include ../spice/ondalo.sp
 
-* supplies
-vvdd vdd 0 {vdd}
-vvref vref 0 {vref}
+* supplies on the core's own ground, which meets node 0 only through the access return
+vvdd vdd vss {vdd}
+vvref vref vss {vref}
 
 * code bits through 1 kohm
-vb0 s0 0 {vdd*bit0}
-vb1 s1 0 {vdd*bit1}
-vb2 s2 0 {vdd*bit2}
-vb3 s3 0 {vdd*bit3}
+vb0 s0 vss {vdd*bit0}
+vb1 s1 vss {vdd*bit1}
+vb2 s2 vss {vdd*bit2}
+vb3 s3 vss {vdd*bit3}
 rb0 s0 b0 1k
 rb1 s1 b1 1k
 rb2 s2 b2 1k
 rb3 s3 b3 1k
 
-xdut p1 p2 vdd 0 vref b0 b1 b2 b3 ondalo
+xdut p1 p2 vdd vss vref b0 b1 b2 b3 ondalo
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 

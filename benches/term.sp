@@ -1,32 +1,36 @@
-Ondalo termination: parallel resistance at 90 GHz with the drain inductors, every code
+Ondalo termination: parallel resistance at 90 GHz with the drain inductors and the RF access, every code
 .param code=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include ../spice/ondalo_core.sp
+.include ../spice/access.sp
 .include ../spice/ind_drain.sp
 
-* supplies
-vvdd vdd 0 {vdd}
-vvref vref 0 {vref}
+* supplies on the core's own ground, which meets node 0 only through the access return
+vvdd vdd vss {vdd}
+vvref vref vss {vref}
 
 * code bits through 1 kohm
-vb0 s0 0 {vdd*bit0}
-vb1 s1 0 {vdd*bit1}
-vb2 s2 0 {vdd*bit2}
-vb3 s3 0 {vdd*bit3}
+vb0 s0 vss {vdd*bit0}
+vb1 s1 vss {vdd*bit1}
+vb2 s2 vss {vdd*bit2}
+vb3 s3 vss {vdd*bit3}
 rb0 s0 b0 1k
 rb1 s1 b1 1k
 rb2 s2 b2 1k
 rb3 s3 b3 1k
 
-xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
+* The inductors land on the access pins da and db, as in the element.
+xcore vdd vss vref b0 b1 b2 b3 core_da core_db ondalo_core
+xaccess da db 0 core_da core_db vss access
 xla da 0 ind_drain
 xlb db 0 ind_drain
 ida 0 da dc 0 ac 1
-idb 0 db dc 0 ac 1
+idb 0 db dc 0 ac 0
 
-* Both drains are driven at once. They meet only through the 1 pF on ctl,
-* which is 2 ohm at 90 GHz, so neither loads the other's reading.
+* Each drain is driven alone while the other sits on its inductor, because the
+* coupler drives them 90 degrees apart and an in-phase drive would hide what
+* couples them (the 0.62 fF between the drains and the shared return).
 * Only port quantities are read, because the core may be an extracted netlist.
 .control
 * drain capacitance in cutoff: what is left of Im(Y) once the inductor model is taken out
@@ -37,7 +41,10 @@ let omega = 2*pi*90e9
 let inductor = 1/(@r.xla.r_loss[resistance] + j(omega*@l.xla.l_main[inductance]))
 let c_drain_ff = 1e15*imag(1/v(da) - inductor)/omega
 print c_drain_ff
-let c_drain_ff = 1e15*imag(1/v(db) - inductor)/omega
+alter @ida[acmag] = 0
+alter @idb[acmag] = 1
+ac lin 1 90e9 90e9
+let c_drain_ff = 1e15*imag(1/v(db) - ac1.inductor)/ac1.omega
 print c_drain_ff
 destroy all
 
@@ -47,6 +54,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 1 90e9 90e9
   let value = 1/real(1/v(da))
   set parallel_a = "$&value"
+  alter @ida[acmag] = 0
+  alter @idb[acmag] = 1
+  ac lin 1 90e9 90e9
   let value = 1/real(1/v(db))
   set parallel_b = "$&value"
   echo "code $k: 1/Re(Y) $parallel_a $parallel_b ohm"
