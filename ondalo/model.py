@@ -1,13 +1,14 @@
-"""The element as a simulated coupler closed by two fitted terminations."""
+"""The element as a simulated coupler closed by two fitted terminations behind the RF access."""
 
 import re
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
 import skrf
 from scipy.interpolate import PchipInterpolator
 
-from .reduction import terminate
+from .reduction import close
 from .sparam import CENTRE, FREQUENCIES
 from .wrdata import DataError, check_sweep, read
 
@@ -47,20 +48,12 @@ def coupler_at(coupler, frequency):
     return (np.array(real) + 1j * np.array(imaginary)).reshape(PORTS, PORTS)
 
 
-def element(coupler, gamma_a, gamma_b):
-    """The element's (n, 2, 2) S-matrix over coupler.f, termination A on port II and B on III."""
-    return terminate(coupler.s, gamma_a, gamma_b)
+def element(coupler, load):
+    """The element's (n, 2, 2) S-matrix over coupler.f, with the load's reflection matrix on ports II and III."""
+    return close(coupler.s, load)
 
 
 # Terminations
-
-def port_admittance(gamma, reference=REFERENCE):
-    return (1 - gamma) / (1 + gamma) / reference
-
-
-def admittance_reflection(admittance, reference=REFERENCE):
-    return (1 - reference * admittance) / (1 + reference * admittance)
-
 
 def fit_rc(frequency, admittance):
     """(resistance in ohm, capacitance in F) of the parallel RC nearest to the admittance.
@@ -77,14 +70,102 @@ def fit_rc(frequency, admittance):
     return 1 / conductance, capacitance
 
 
-def termination_admittance(frequency, resistance, capacitance, inductor):
+class Pair(NamedTuple):
+    """Each bare termination as a parallel RC, and the capacitance between the two drains."""
+    resistance_a: float
+    capacitance_a: float
+    resistance_b: float
+    capacitance_b: float
+    capacitance_mutual: float
+
+
+def fit_pair(frequency, admittance):
+    """The Pair nearest to an (n, 2, 2) admittance matrix of the bare terminations over the band.
+
+    The capacitance between the drains comes from the off-diagonal terms and is
+    taken out of each diagonal before its RC is fitted.
+    """
     omega = 2 * np.pi * np.asarray(frequency, float)
-    return 1 / resistance + 1j * omega * capacitance + inductor_admittance(frequency, inductor)
+    admittance = np.asarray(admittance, complex)
+    across = -0.5 * (admittance[:, 0, 1] + admittance[:, 1, 0]).imag
+    mutual = np.sum(omega * across) / np.sum(omega**2)
+    resistance_a, capacitance_a = fit_rc(frequency, admittance[:, 0, 0] - 1j * omega * mutual)
+    resistance_b, capacitance_b = fit_rc(frequency, admittance[:, 1, 1] - 1j * omega * mutual)
+    return Pair(resistance_a, capacitance_a, resistance_b, capacitance_b, mutual)
 
 
-def termination_reflection(frequency, resistance, capacitance, inductor, reference=REFERENCE):
-    """Gamma of the parallel RC and the drain inductor, against the reference."""
-    return admittance_reflection(termination_admittance(frequency, resistance, capacitance, inductor), reference)
+def pair_admittance(frequency, pair):
+    """(n, 2, 2) admittance matrix of the bare terminations at da and db against the core's vss.
+
+    The frequency or the fields of pair may be arrays of one length, for a sweep
+    over the band or over the gate voltage.
+    """
+    omega = 2 * np.pi * np.asarray(frequency, float)
+    omega, *fields = np.broadcast_arrays(omega, *(np.asarray(value, float) for value in pair))
+    resistance_a, capacitance_a, resistance_b, capacitance_b, mutual = (field.ravel() for field in fields)
+    omega = omega.ravel()
+    admittance = np.empty((len(omega), 2, 2), complex)
+    admittance[:, 0, 0] = 1 / resistance_a + 1j * omega * (capacitance_a + mutual)
+    admittance[:, 1, 1] = 1 / resistance_b + 1j * omega * (capacitance_b + mutual)
+    admittance[:, 0, 1] = admittance[:, 1, 0] = -1j * omega * mutual
+    return admittance
+
+
+def load_reflection(frequency, admittance, inductor, access, reference=REFERENCE):
+    """(n, 2, 2) reflection matrix at da and db of the bare terminations behind the access,
+    with a drain inductor from each of da and db to the RF ground."""
+    impedance = np.linalg.inv(admittance) + access_impedance(frequency, access)
+    total = np.linalg.inv(impedance)
+    shunt = np.asarray(inductor_admittance(frequency, inductor))
+    total[:, 0, 0] += shunt
+    total[:, 1, 1] += shunt
+    return admittance_to_reflection(total, reference)
+
+
+# Two-port conversions, one real reference at both ports
+
+def reflection_to_impedance(s, reference=REFERENCE):
+    identity = np.eye(np.shape(s)[-1])
+    return reference * (identity + s) @ np.linalg.inv(identity - s)
+
+
+def admittance_to_reflection(admittance, reference=REFERENCE):
+    identity = np.eye(np.shape(admittance)[-1])
+    return (identity - reference * admittance) @ np.linalg.inv(identity + reference * admittance)
+
+
+def bare_admittance(frequency, s, access, reference=REFERENCE):
+    """(n, 2, 2) admittance of the bare terminations from the termination run's S-matrix at da and db.
+
+    The run holds the access between its ports and the core, so the access
+    impedance is taken out of the run's impedance matrix.
+    """
+    return np.linalg.inv(reflection_to_impedance(s, reference) - access_impedance(frequency, access))
+
+
+# RF access
+
+@dataclass(frozen=True)
+class Access:
+    r_da: float
+    r_db: float
+    r_return: float
+    l_return: float
+
+
+def access_impedance(frequency, access):
+    """(n, 2, 2) impedance that the access adds to the terminations' impedance matrix.
+
+    Each drain has its own series resistor, and the return impedance is common
+    to both, so it stands on every entry.
+    """
+    omega = np.atleast_1d(2 * np.pi * np.asarray(frequency, float))
+    shared = access.r_return + 1j * omega * access.l_return
+    impedance = np.empty((len(omega), 2, 2), complex)
+    impedance[:, 0, 0] = access.r_da + shared
+    impedance[:, 1, 1] = access.r_db + shared
+    impedance[:, 0, 1] = impedance[:, 1, 0] = shared
+    return impedance
 
 
 # Drain inductor
@@ -145,21 +226,35 @@ def subckt_line(path, name):
     raise DataError(f"{path}: no .subckt {name}")
 
 
-def read_inductor(path):
-    """The default parameters of .subckt ind_drain in a SPICE file."""
-    line = subckt_line(path, "ind_drain")
+def subckt_defaults(path, name, keys):
+    """{key: value} of the default parameters of one subcircuit, each a SPICE number."""
+    line = subckt_line(path, name)
     pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line)
     parameters = {key.lower(): value for key, value in pairs}
 
     values = {}
-    for key in ("l", "q", "f0"):
+    for key in keys:
         if key not in parameters:
-            raise DataError(f"{path}: ind_drain has no default {key}")
+            raise DataError(f"{path}: {name} has no default {key}")
         try:
             values[key] = spice_number(parameters[key])
         except ValueError:
-            raise DataError(f"{path}: ind_drain {key}={parameters[key]} is not a number") from None
-    return Inductor(**values)
+            raise DataError(f"{path}: {name} {key}={parameters[key]} is not a number") from None
+    return values
+
+
+def read_inductor(path):
+    """The default parameters of .subckt ind_drain in a SPICE file."""
+    return Inductor(**subckt_defaults(path, "ind_drain", ("l", "q", "f0")))
+
+
+def read_access(path):
+    """The default parameters of .subckt access in a SPICE file."""
+    values = subckt_defaults(path, "access", ("r_da", "r_db", "r_return", "l_return"))
+    negative = [key for key, value in values.items() if value < 0]
+    if negative:
+        raise DataError(f"{path}: access {', '.join(negative)} is negative")
+    return Access(**values)
 
 
 # Gate voltage
@@ -205,29 +300,50 @@ class GateInterpolation:
         return np.exp(self.log_resistance(gate)), self.capacitance(gate)
 
 
-def s21_against_gate(coupler, interpolation_a, interpolation_b, inductor, gates, frequency=CENTRE):
+class PairInterpolation:
+    """Both terminations and the capacitance between the drains, between the codes' gate voltages.
+
+    Each termination follows its own gate, and the capacitance between the drains
+    the mean of the two. A sweep sets both gates to one voltage.
+    """
+
+    def __init__(self, gates_a, gates_b, pairs):
+        fields = Pair(*np.asarray(pairs, float).T)
+        self.termination_a = GateInterpolation(gates_a, fields.resistance_a, fields.capacitance_a)
+        self.termination_b = GateInterpolation(gates_b, fields.resistance_b, fields.capacitance_b)
+        mean = 0.5 * (np.asarray(gates_a, float) + np.asarray(gates_b, float))
+        order = np.argsort(mean)
+        if np.any(np.diff(mean[order]) == 0):
+            raise ValueError("a gate voltage is repeated")
+        self.mutual = PchipInterpolator(mean[order], fields.capacitance_mutual[order], extrapolate=False)
+        self.lowest = max(self.termination_a.lowest, self.termination_b.lowest, mean[order][0])
+        self.highest = min(self.termination_a.highest, self.termination_b.highest, mean[order][-1])
+
+    def __call__(self, gate):
+        gate = np.asarray(gate, float)
+        if np.any(gate < self.lowest) or np.any(gate > self.highest):
+            raise ValueError(f"a gate voltage is outside {self.lowest:g} to {self.highest:g} V")
+        resistance_a, capacitance_a = self.termination_a(gate)
+        resistance_b, capacitance_b = self.termination_b(gate)
+        return Pair(resistance_a, capacitance_a, resistance_b, capacitance_b, self.mutual(gate))
+
+
+def s21_against_gate(coupler, interpolation, inductor, access, gates, frequency=CENTRE):
     """Complex S21 of the element at one frequency with both gates at each voltage in gates."""
     gates = np.asarray(gates, float)
-    flat = gates.ravel()
-
-    resistance_a, capacitance_a = interpolation_a(flat)
-    resistance_b, capacitance_b = interpolation_b(flat)
-    gamma_a = termination_reflection(frequency, resistance_a, capacitance_a, inductor)
-    gamma_b = termination_reflection(frequency, resistance_b, capacitance_b, inductor)
-
-    s = np.broadcast_to(coupler_at(coupler, frequency), (len(flat), PORTS, PORTS))
-    return terminate(s, gamma_a, gamma_b)[:, 1, 0].reshape(gates.shape)
+    pair = interpolation(gates.ravel())
+    load = load_reflection(frequency, pair_admittance(frequency, pair), inductor, access)
+    s = np.broadcast_to(coupler_at(coupler, frequency), (gates.size, PORTS, PORTS))
+    return close(s, load)[:, 1, 0].reshape(gates.shape)
 
 
-def am_slope(coupler, interpolation_a, interpolation_b, inductor, gate, frequency=CENTRE, step=1e-3):
+def am_slope(coupler, interpolation, inductor, access, gate, frequency=CENTRE, step=1e-3):
     """(1/|S21|) d|S21|/dVg in 1/V at one gate voltage, by a central difference."""
     # The difference turns one-sided at the ends of the span, because the
     # interpolations hold nothing past the outer codes' gate voltages.
-    lowest = max(interpolation_a.lowest, interpolation_b.lowest)
-    highest = min(interpolation_a.highest, interpolation_b.highest)
-    below = max(gate - step, lowest)
-    above = min(gate + step, highest)
+    below = max(gate - step, interpolation.lowest)
+    above = min(gate + step, interpolation.highest)
 
-    s21 = s21_against_gate(coupler, interpolation_a, interpolation_b, inductor, [below, gate, above], frequency)
+    s21 = s21_against_gate(coupler, interpolation, inductor, access, [below, gate, above], frequency)
     magnitude = np.abs(s21)
     return (magnitude[2] - magnitude[0]) / (above - below) / magnitude[1]

@@ -25,18 +25,18 @@ def gate_sweep(folder, taps_folder):
     gate voltage. The taps bench simulates the termination and gate network
     alone at every string unit, so it checks that interpolation.
     """
-    coupler, fits, inductor = model_bench.load_model(folder)
-    termination_a, termination_b = model_bench.interpolations(fits)
-    lowest = max(termination_a.lowest, termination_b.lowest)
-    highest = min(termination_a.highest, termination_b.highest)
+    parts = model_bench.load_model(folder)
+    interpolation = model_bench.interpolations(parts.fits)
+    lowest, highest = interpolation.lowest, interpolation.highest
     gates = np.arange(lowest, highest, SWEEP_STEP_V)
-    level = sparam.db(model.s21_against_gate(coupler, termination_a, termination_b, inductor, gates))
+    level = sparam.db(model.s21_against_gate(parts.coupler, interpolation, parts.inductor, parts.access, gates))
     rises = np.diff(level)
 
     simulated = taps.load(taps_folder)
     unit_gates = np.arange(taps.UNITS + 1) * VREF / taps.UNITS
     inside = (unit_gates >= lowest) & (unit_gates <= highest)
-    modelled = sparam.db(model.s21_against_gate(coupler, termination_a, termination_b, inductor, unit_gates[inside]))
+    modelled = sparam.db(model.s21_against_gate(parts.coupler, interpolation, parts.inductor, parts.access,
+                                                unit_gates[inside]))
     difference = modelled - simulated[inside]
     return {
         "span_v": (lowest, highest),
@@ -48,8 +48,7 @@ def gate_sweep(folder, taps_folder):
 
 def spectra(folder):
     """Worst |model - element| of |S21| over 80 to 100 GHz for each code, in dB."""
-    coupler, fits, inductor = model_bench.load_model(folder)
-    modelled = model_bench.model_s21(coupler, fits, inductor)
+    modelled = model_bench.model_s21(model_bench.load_model(folder))
     element = sparam.load(folder)
     return {code: float(np.max(np.abs(sparam.db(modelled[code]) - sparam.db(element[code][1]))))
             for code in model_bench.CODES}

@@ -4,7 +4,7 @@ Ports are ordered I, II, III, IV. Port I is the element's port 1, port IV
 its port 2, and ports II and III carry the terminations A and B. With an
 ideal coupler and equal terminations this is equations (9) and (10) of the
 Through-Load element paper; here the coupler keeps its own leak, loss and
-mismatch, and the two terminations may differ.
+mismatch, the two terminations may differ, and a shared return may couple them.
 """
 
 import numpy as np
@@ -41,6 +41,26 @@ def reflection(impedance, reference=50.0):
     return (impedance - reference) / (impedance + reference)
 
 
+def close(coupler, load):
+    """Two-port S-matrix of the coupler with ports II and III closed by one two-port load.
+
+    coupler is (4, 4) or (n, 4, 4), and load is the load's reflection matrix at
+    its ports (II, III), (2, 2) or (n, 2, 2). Returns (2, 2) or (n, 2, 2).
+    """
+    s = np.asarray(coupler, complex)
+    single = s.ndim == 2
+    s = s[None, :, :] if single else s
+    load = np.broadcast_to(np.asarray(load, complex), (s.shape[0], 2, 2))
+
+    s_ee = s[:, EXTERNAL][:, :, EXTERNAL]
+    s_ei = s[:, EXTERNAL][:, :, INTERNAL]
+    s_ie = s[:, INTERNAL][:, :, EXTERNAL]
+    s_ii = s[:, INTERNAL][:, :, INTERNAL]
+    loop = np.linalg.inv(np.eye(2) - s_ii @ load)
+    result = s_ee + s_ei @ load @ loop @ s_ie
+    return result[0] if single else result
+
+
 def terminate(coupler, gamma_a, gamma_b):
     """Two-port S-matrix of the coupler with port II closed by gamma_a and port III by gamma_b.
 
@@ -48,17 +68,8 @@ def terminate(coupler, gamma_a, gamma_b):
     Returns (2, 2) or (n, 2, 2).
     """
     s = np.asarray(coupler, complex)
-    single = s.ndim == 2
-    s = np.atleast_3d(s) if not single else s[None, :, :]
-    count = s.shape[0]
-    gamma = np.zeros((count, 2, 2), complex)
-    gamma[:, 0, 0] = np.broadcast_to(gamma_a, count)
-    gamma[:, 1, 1] = np.broadcast_to(gamma_b, count)
-
-    s_ee = s[:, EXTERNAL][:, :, EXTERNAL]
-    s_ei = s[:, EXTERNAL][:, :, INTERNAL]
-    s_ie = s[:, INTERNAL][:, :, EXTERNAL]
-    s_ii = s[:, INTERNAL][:, :, INTERNAL]
-    loop = np.linalg.inv(np.eye(2) - s_ii @ gamma)
-    result = s_ee + s_ei @ gamma @ loop @ s_ie
-    return result[0] if single else result
+    count = 1 if s.ndim == 2 else s.shape[0]
+    load = np.zeros((count, 2, 2), complex)
+    load[:, 0, 0] = np.broadcast_to(gamma_a, count)
+    load[:, 1, 1] = np.broadcast_to(gamma_b, count)
+    return close(s, load[0] if s.ndim == 2 else load)

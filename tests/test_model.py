@@ -8,7 +8,7 @@ import skrf
 from skrf.network import connect
 
 from ondalo import model
-from ondalo.reduction import coupled_line, ideal_coupler, reflection, terminate
+from ondalo.reduction import close, coupled_line, ideal_coupler, reflection, terminate
 from ondalo.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,31 @@ def close_with_skrf(s, gamma_a, gamma_b):
     return connect(loaded, 1, network(gamma_b[:, None, None]), 0).s
 
 
+def coupled_load(frequencies=SWEEP):
+    """A passive two-port load whose ports couple, with S12 and S21 unequal so that a transpose shows."""
+    phase = frequencies / 1e11
+    s = np.empty((len(frequencies), 2, 2), complex)
+    s[:, 0, 0] = 0.6 * np.exp(1j * (0.4 + phase))
+    s[:, 1, 1] = 0.3 * np.exp(-1j * (1.2 + 2 * phase))
+    s[:, 0, 1] = 0.25 * np.exp(1j * (2.1 - phase))
+    s[:, 1, 0] = 0.1 * np.exp(-1j * (0.5 + phase))
+    return s
+
+
+def nodal_network(frequencies, nodes, elements):
+    """A network with one port at each node against node 0, from (node, node, admittance over frequencies)."""
+    admittance = np.zeros((len(frequencies), nodes, nodes), complex)
+    for first, second, value in elements:
+        for node in (first, second):
+            if node:
+                admittance[:, node - 1, node - 1] += value
+        if first and second:
+            admittance[:, first - 1, second - 1] -= value
+            admittance[:, second - 1, first - 1] -= value
+    identity = np.eye(nodes)
+    return network((identity - 50 * admittance) @ np.linalg.inv(identity + 50 * admittance), frequencies)
+
+
 # Reduction against scikit-rf
 
 def test_lossy_coupler_is_reciprocal_and_passive():
@@ -58,7 +83,26 @@ def test_terminate_agrees_with_skrf_connect():
     gamma_a, gamma_b = loads()
     expected = close_with_skrf(s, gamma_a, gamma_b)
     assert np.abs(terminate(s, gamma_a, gamma_b) - expected).max() < 1e-9
-    assert np.abs(model.element(network(s), gamma_a, gamma_b) - expected).max() < 1e-9
+    diagonal = np.zeros((len(SWEEP), 2, 2), complex)
+    diagonal[:, 0, 0], diagonal[:, 1, 1] = gamma_a, gamma_b
+    assert np.abs(model.element(network(s), diagonal) - expected).max() < 1e-9
+
+
+def test_two_port_load_agrees_with_skrf_connect():
+    s = lossy_coupler()
+    load = coupled_load()
+    expected = connect(network(s), 1, network(load), 0, num=2).s
+    assert np.abs(close(s, load) - expected).max() < 1e-9
+    assert np.abs(close(s, load.transpose(0, 2, 1)) - expected).max() > 1e-3
+    assert np.abs(close(s[1], load[1]) - expected[1]).max() < 1e-9
+
+
+def test_coupling_of_the_load_moves_the_element():
+    s = lossy_coupler()
+    load = coupled_load()
+    apart = load * np.eye(2)
+    assert np.abs(close(s, apart) - terminate(s, load[:, 0, 0], load[:, 1, 1])).max() < 1e-12
+    assert np.abs(close(s, apart) - close(s, load)).max() > 0.05
 
 
 def test_swapped_loads_agree_with_skrf_and_differ():
@@ -85,12 +129,53 @@ def test_fit_rc_takes_the_mean_conductance():
     assert resistance == pytest.approx(1 / np.mean(conductance))
 
 
-def test_port_admittance_inverts_termination_reflection():
+NO_ACCESS = model.Access(r_da=0.0, r_db=0.0, r_return=0.0, l_return=0.0)
+ACCESS = model.Access(r_da=3.0, r_db=4.5, r_return=1.0, l_return=10e-12)
+PAIR = model.Pair(resistance_a=120.0, capacitance_a=14e-15, resistance_b=75.0, capacitance_b=11e-15,
+                  capacitance_mutual=0.8e-15)
+
+
+def test_load_without_access_or_coupling_is_two_one_ports():
     inductor = model.Inductor(l=255e-12, q=15, f0=90e9)
-    gamma = model.termination_reflection(model.FREQUENCIES, 120.0, 14e-15, inductor)
-    expected = model.termination_admittance(model.FREQUENCIES, 120.0, 14e-15, inductor)
-    assert np.abs(model.port_admittance(gamma) - expected).max() < 1e-15
-    assert model.port_admittance(reflection(150.0)) == pytest.approx(1 / 150.0)
+    pair = PAIR._replace(capacitance_mutual=0.0)
+    load = model.load_reflection(model.FREQUENCIES, model.pair_admittance(model.FREQUENCIES, pair), inductor, NO_ACCESS)
+    omega = 2 * np.pi * model.FREQUENCIES
+    shunt = model.inductor_admittance(model.FREQUENCIES, inductor)
+    for port, (resistance, capacitance) in enumerate([(120.0, 14e-15), (75.0, 11e-15)]):
+        admittance = 1 / resistance + 1j * omega * capacitance + shunt
+        assert np.abs(load[:, port, port] - (1 - 50 * admittance) / (1 + 50 * admittance)).max() < 1e-12
+    assert np.abs(load[:, 0, 1]).max() < 1e-15
+
+
+def test_load_agrees_with_a_nodal_network_in_skrf():
+    # access nodes: 1 da, 2 db, 3 core_da, 4 core_db, 5 core_vss; core nodes 1 to 3 the same pins
+    inductor = model.Inductor(l=255e-12, q=15, f0=90e9)
+    frequencies = model.FREQUENCIES
+    omega = 2 * np.pi * frequencies
+    shunt = model.inductor_admittance(frequencies, inductor)
+    ones = np.ones(len(frequencies))
+    access = nodal_network(frequencies, 5, [
+        (1, 3, ones / ACCESS.r_da), (2, 4, ones / ACCESS.r_db),
+        (5, 0, 1 / (ACCESS.r_return + 1j * omega * ACCESS.l_return)), (1, 0, shunt), (2, 0, shunt)])
+    core = nodal_network(frequencies, 3, [
+        (1, 3, 1 / PAIR.resistance_a + 1j * omega * PAIR.capacitance_a),
+        (2, 3, 1 / PAIR.resistance_b + 1j * omega * PAIR.capacitance_b),
+        (1, 2, 1j * omega * PAIR.capacitance_mutual)])
+    expected = connect(access, 2, core, 0, num=3).s
+    load = model.load_reflection(frequencies, model.pair_admittance(frequencies, PAIR), inductor, ACCESS)
+    assert np.abs(load - expected).max() < 1e-9
+    assert np.abs(expected[:, 0, 1]).max() > 0.005
+
+
+def test_access_comes_out_of_the_termination_run():
+    # The run's ports sit on da and db with no inductors: the pair behind the access.
+    bare = model.pair_admittance(model.FREQUENCIES, PAIR)
+    impedance = np.linalg.inv(bare) + model.access_impedance(model.FREQUENCIES, ACCESS)
+    run = model.admittance_to_reflection(np.linalg.inv(impedance))
+    fitted = model.fit_pair(model.FREQUENCIES, model.bare_admittance(model.FREQUENCIES, run, ACCESS))
+    assert fitted == pytest.approx(PAIR, rel=1e-9)
+    kept = model.fit_pair(model.FREQUENCIES, model.bare_admittance(model.FREQUENCIES, run, NO_ACCESS))
+    assert abs(kept.resistance_a - PAIR.resistance_a) > 5
 
 
 def test_project_inductor_is_read_from_its_subcircuit():
@@ -128,6 +213,40 @@ def test_missing_inductor_file_is_refused(tmp_path):
         model.read_inductor(tmp_path / "absent.sp")
 
 
+# RF access
+
+def test_access_is_read_from_its_subcircuit():
+    access = model.read_access(CASES / "model_access.sp")
+    assert access == model.Access(r_da=pytest.approx(2.5), r_db=pytest.approx(2.7), r_return=pytest.approx(0.45),
+                                  l_return=pytest.approx(6e-12))
+
+
+def test_project_access_is_read():
+    access = model.read_access(ROOT / "spice" / "access.sp")
+    assert all(value >= 0 for value in (access.r_da, access.r_db, access.r_return, access.l_return))
+    assert 0 < access.r_da < 100 and 0 < access.l_return < 1e-9
+
+
+def test_access_without_a_default_is_refused(tmp_path):
+    text = (CASES / "model_access.sp").read_text().replace("l_return=6p", "")
+    (tmp_path / "access.sp").write_text(text)
+    with pytest.raises(DataError, match="no default l_return"):
+        model.read_access(tmp_path / "access.sp")
+
+
+def test_access_with_an_expression_is_refused(tmp_path):
+    text = (CASES / "model_access.sp").read_text().replace("r_db=2.7", "r_db={2*r_da}")
+    (tmp_path / "access.sp").write_text(text)
+    with pytest.raises(DataError, match="r_db"):
+        model.read_access(tmp_path / "access.sp")
+
+
+def test_access_impedance_shares_the_return():
+    impedance = model.access_impedance(90e9, ACCESS)
+    shared = 1.0 + 2j * np.pi * 90e9 * 10e-12
+    assert impedance[0] == pytest.approx(np.array([[3.0 + shared, shared], [shared, 4.5 + shared]]))
+
+
 @pytest.mark.parametrize("text, value", [
     ("255p", 255e-12), ("90e9", 90e9), ("1.5meg", 1.5e6), ("2m", 2e-3), ("2M", 2e-3),
     ("3k", 3e3), ("4u", 4e-6), ("0.3nH", 0.3e-9), ("5f", 5e-15), ("90g", 90e9), ("15", 15.0),
@@ -145,7 +264,8 @@ def test_spice_expression_is_not_a_number():
 
 def test_ideal_coupler_with_equal_terminations_gives_minus_j_gamma():
     gamma = np.array([0.3 - 0.4j, -0.2 + 0.1j, 0.9j])
-    s = model.element(network(np.broadcast_to(ideal_coupler(), (3, 4, 4))), gamma, gamma)
+    load = gamma[:, None, None] * np.eye(2)
+    s = model.element(network(np.broadcast_to(ideal_coupler(), (3, 4, 4))), load)
     assert np.abs(s[:, 0, 0]).max() < 1e-12
     assert np.abs(s[:, 1, 1]).max() < 1e-12
     assert np.abs(s[:, 1, 0] - (-1j * gamma)).max() < 1e-12
@@ -215,6 +335,19 @@ def test_interpolation_refuses_repeated_gates_and_outside_gates():
         interpolation(1.01)
 
 
+def test_pair_follows_each_gate_and_the_mean_for_the_coupling():
+    gates_b = [gate + 0.01 for gate in GATES]
+    pairs = [model.Pair(resistance, capacitance, 2 * resistance, capacitance / 2, capacitance / 20)
+             for resistance, capacitance in zip(RESISTANCES, CAPACITANCES)]
+    interpolation = model.PairInterpolation(GATES, gates_b, pairs)
+    assert interpolation.lowest == pytest.approx(0.31) and interpolation.highest == pytest.approx(1.0)
+    pair = interpolation(0.5)
+    assert pair.resistance_a == pytest.approx(800.0)
+    assert pair.capacitance_a == pytest.approx(10e-15)
+    assert 2 * 800.0 < pair.resistance_b < 2 * 5000.0
+    assert interpolation(0.805).capacitance_mutual == pytest.approx(0.75e-15)
+
+
 # Made-up model. An ideal coupler, R falling as exp(-vg/0.2 V) and C tuned out by a
 # lossless inductor give S21 = -j*gamma with gamma real.
 
@@ -225,7 +358,8 @@ CAPACITANCE = 12e-15
 def made_up_model():
     gates = np.linspace(0.2, 1.2, 6)
     resistances = 2000.0 * np.exp(-DECAY_PER_V * (gates - 0.2))
-    interpolation = model.GateInterpolation(gates, resistances, np.full(6, CAPACITANCE))
+    pairs = [model.Pair(resistance, CAPACITANCE, resistance, CAPACITANCE, 0.0) for resistance in resistances]
+    interpolation = model.PairInterpolation(gates, gates, pairs)
     inductor = model.Inductor(l=1 / ((2 * np.pi * 90e9) ** 2 * CAPACITANCE), q=1e9, f0=90e9)
     coupler = network(np.broadcast_to(ideal_coupler(), (3, 4, 4)))
     return coupler, interpolation, inductor
@@ -240,8 +374,8 @@ def expected_slope(gate):
 def test_made_up_s21_is_minus_j_gamma():
     coupler, interpolation, inductor = made_up_model()
     gates = np.array([0.3, 0.7, 1.1])
-    resistance, _ = interpolation(gates)
-    s21 = model.s21_against_gate(coupler, interpolation, interpolation, inductor, gates)
+    resistance = interpolation(gates).resistance_a
+    s21 = model.s21_against_gate(coupler, interpolation, inductor, NO_ACCESS, gates)
     assert s21 == pytest.approx(-1j * reflection(resistance), abs=1e-9)
 
 
@@ -249,12 +383,12 @@ def test_made_up_s21_is_minus_j_gamma():
 def test_am_slope_of_made_up_model(gate, sign):
     # R crosses 50 ohm near 0.94 V, where |S21| turns from falling to rising.
     coupler, interpolation, inductor = made_up_model()
-    slope = model.am_slope(coupler, interpolation, interpolation, inductor, gate)
+    slope = model.am_slope(coupler, interpolation, inductor, NO_ACCESS, gate)
     assert np.sign(slope) == sign
     assert slope == pytest.approx(expected_slope(gate), rel=1e-4)
 
 
 def test_am_slope_at_the_end_of_the_span_is_one_sided():
     coupler, interpolation, inductor = made_up_model()
-    slope = model.am_slope(coupler, interpolation, interpolation, inductor, 0.2)
+    slope = model.am_slope(coupler, interpolation, inductor, NO_ACCESS, 0.2)
     assert slope == pytest.approx(expected_slope(0.2), rel=1e-2)
