@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,14 @@ POWERS_DBM = [-20, -10, -6, -4, -2, 0, 2, 4, 6, 8, 10]
 FREQUENCY = 90e9
 PERIODS = 5
 LOAD = 50.0
+LIMITS = Path(__file__).resolve().parent.parent / "signoff/ondalo.limits.toml"
+
+
+def loss_limit(path=LIMITS):
+    """The specification's code 0 insertion loss bound in dB (row il_code0)."""
+    with open(path, "rb") as stream:
+        rows = {row["name"]: row for row in tomllib.load(stream)["spec"]}
+    return float(rows["il_code0"]["max"])
 
 
 def tone(time, voltage, frequency=FREQUENCY, periods=PERIODS):
@@ -50,6 +59,18 @@ def p1db(powers, gain_db):
     return powers[lower] + fraction * (powers[upper] - powers[lower]), True
 
 
+def check_small_signal(gain_db, loss_db):
+    """Raise DataError unless the gain at the lowest power is that of a passive element at code 0.
+
+    A wrong source amplitude (a factor of 2 is 6 dB) shifts every gain alike and
+    the 1-dB point by as much, so it must not pass as a figure.
+    """
+    gain = float(gain_db[0])
+    if not -loss_db <= gain <= 0.0:
+        raise DataError(f"the gain at {POWERS_DBM[0]} dBm is {gain:+.2f} dB, outside -{loss_db:g} to 0 dB of a "
+                        f"passive element at code 0, so the source amplitude or the load is wrong")
+
+
 def load(folder):
     """Output tone amplitude at p2 for every power of the sweep."""
     amplitudes = []
@@ -67,11 +88,12 @@ def main():
         sys.exit("error: SIGNOFF_DIR is not set")
     try:
         gain_db = gains(POWERS_DBM, load(folder))
+        for power, gain in zip(POWERS_DBM, gain_db):
+            print(f"{power:+3d} dBm in: gain {gain:7.3f} dB")
+        check_small_signal(gain_db, loss_limit())
         point, reached = p1db(POWERS_DBM, gain_db)
     except DataError as error:
         sys.exit(f"error: {error}")
-    for power, gain in zip(POWERS_DBM, gain_db):
-        print(f"{power:+3d} dBm in: gain {gain:7.3f} dB")
     if not reached:
         print(f"note: the gain fell less than 1 dB up to {POWERS_DBM[-1]} dBm, so the figure is the top of the sweep")
     print(f"p1db_dbm = {point:.2f}")
