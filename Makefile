@@ -9,7 +9,7 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlist layout picture plots sim taps test check crossings records mismatch clean
+.PHONY: all netlist layout picture plots codes sim taps test check crossings records mismatch clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -47,6 +47,11 @@ picture: build/layout/ondalo_core.gds build/python.stamp
 # generator. The core picture comes first, so this one target redraws every datasheet figure.
 plots: picture build/python.stamp
 	$(PYTHON) -m ondalo.plots build/signoff/ondalo/spec
+
+# The datasheet's code tables from the same run: insertion phase and |S21| at 90 GHz
+# for every code and corner, and the spread about equal dB steps
+codes: build/python.stamp
+	$(PYTHON) -m ondalo.records codes build/signoff/ondalo/spec/sparam
 
 # Python packages of the post scripts and tests
 build/python.stamp: requirements.txt

@@ -1,4 +1,4 @@
-"""Long records of the model outside CI: the fine gate sweep, the spectra, and a mismatch run."""
+"""Long records outside CI: the model's gate sweep and spectra, a mismatch run, and the code tables."""
 
 import argparse
 import csv
@@ -76,6 +76,56 @@ def mismatch(bench_folder):
     return {name: (min(values), float(np.median(values)), max(values), len(values)) for name, values in figures.items()}
 
 
+def code_record(folder):
+    """The figures at 90 GHz of one corner's sparam run folder, each over the codes but the step spread.
+
+    The insertion phase is unwrapped along the codes. The step spread is the rms
+    over every code of the distance of |S21| in dB from the straight line through
+    codes 0 and 15, which equal dB steps would follow.
+    """
+    sweeps = sparam.load(folder)
+    centre = sparam.centre_index()
+    through = np.array([sweeps[code][1][centre] for code in sparam.CODES])
+    phase = np.degrees(np.unwrap(np.angle(through)))
+    level = sparam.db(through)
+    line = level[0] + (level[-1] - level[0]) * np.arange(len(level)) / (len(level) - 1)
+    return {
+        "phase_deg": phase,
+        "relative_phase_deg": phase - phase[0],
+        "level_db": level,
+        "step_spread_db": float(np.sqrt(np.mean((level - line) ** 2))),
+    }
+
+
+def code_tables(root):
+    """The datasheet's code tables at 90 GHz from a sign-off run's sparam folders, one a corner."""
+    records = {}
+    for corner in CORNERS:
+        folder = Path(root) / corner
+        if not folder.is_dir():
+            raise DataError(f"{folder}: no such run folder")
+        records[corner] = code_record(folder)
+
+    columns = "  ".join(["=========="] * len(CORNERS))
+    corners = "  ".join(f"{corner:>10}" for corner in CORNERS)
+    tables = [
+        ("Insertion phase of S21 at 90 GHz (degrees, unwrapped along the codes)", "phase_deg", "{:10.1f}"),
+        ("Insertion phase of S21 at 90 GHz relative to code 0 (degrees)", "relative_phase_deg", "{:+10.1f}"),
+        ("\\|S21\\| at 90 GHz (dB)", "level_db", "{:10.2f}"),
+    ]
+    lines = []
+    for title, key, form in tables:
+        lines += [title, "", f"====  {columns}", f"Code  {corners}", f"====  {columns}"]
+        for code in sparam.CODES:
+            lines.append(f"{code:4d}  " + "  ".join(form.format(records[corner][key][code]) for corner in CORNERS))
+        lines += [f"====  {columns}", ""]
+
+    spread = "  ".join(f"{records[corner]['step_spread_db']:10.3f}" for corner in CORNERS)
+    lines += ["RMS deviation of \\|S21\\| at 90 GHz from equal dB steps over codes 0 to 15 (dB)", "",
+              columns, corners, columns, spread, columns]
+    return "\n".join(lines)
+
+
 def characteristics(values_csv, limits_path=LIMITS, project_path=model_bench.ROOT / "signoff/ondalo.toml"):
     """An RST list-table of every row at the five corners and over the samples, from a run's values.csv."""
     with open(limits_path, "rb") as stream:
@@ -141,7 +191,7 @@ def mismatch_record(bench_folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["model", "mismatch", "characteristics"])
+    parser.add_argument("record", choices=["model", "mismatch", "characteristics", "codes"])
     parser.add_argument("paths", nargs="+", type=Path)
     arguments = parser.parse_args()
     try:
@@ -149,6 +199,8 @@ def main():
             model_records(*arguments.paths)
         elif arguments.record == "mismatch":
             mismatch_record(*arguments.paths)
+        elif arguments.record == "codes":
+            print(code_tables(*arguments.paths))
         else:
             print(characteristics(*arguments.paths))
     except (DataError, OSError, ValueError, TypeError) as error:
