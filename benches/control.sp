@@ -1,12 +1,25 @@
-Ondalo gate drive: settled gate voltage at codes 0 and 15
+Ondalo gate drive: settled gate voltage at codes 0 and 15, vref ideal and through its source impedance
 .include ../spice/ondalo_core.sp
 .include ../spice/ind_drain.sp
+
+* vref source impedance
+* The vref current falls with the code as the buffer's pull-up turns off, by at
+* most 3.46 uA from code 0 to code 15 (current bench, extracted, fast_hot; 2.39 uA
+* at tt). Through a source impedance R that moves the top taps against each other
+* by up to R times that change. We allow a tenth of the smallest step at the top
+* codes (50 mV from code 12 to 13, so 5 mV), which gives R of 1.44 kohm or less,
+* and run the second core at 1.4 kohm. The rest of the vref current lowers every
+* tap in proportion, as a lower reference would, so the second core's code 15
+* gate is judged against the source voltage, not against its own vref pin.
+.param rsource=1.4k
 
 * supplies
 vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
+vvref_source vref_source 0 {vref}
+rvref_source vref_source vref_fed {rsource}
 
-* all bits low, then all high at 40 us, 1 ns edges through 1 kohm
+* all bits low, then all high at 40 us, 1 ns edges through 1 kohm to each core
 vb0 s0 0 pwl(0 0 40u 0 40.001u {vdd})
 vb1 s1 0 pwl(0 0 40u 0 40.001u {vdd})
 vb2 s2 0 pwl(0 0 40u 0 40.001u {vdd})
@@ -15,19 +28,43 @@ rb0 s0 b0 1k
 rb1 s1 b1 1k
 rb2 s2 b2 1k
 rb3 s3 b3 1k
+rb0_fed s0 b0_fed 1k
+rb1_fed s1 b1_fed 1k
+rb2_fed s2 b2_fed 1k
+rb3_fed s3 b3_fed 1k
 
 xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
 xla da 0 ind_drain
 xlb db 0 ind_drain
 
-.tran 20n 80u 0 100n
+xcore_fed vdd 0 vref_fed b0_fed b1_fed b2_fed b3_fed da_fed db_fed ondalo_core
+xla_fed da_fed 0 ind_drain
+xlb_fed db_fed 0 ind_drain
 
-* gates at the end of each code
-.meas tran ga_low find v(xcore.ga) at=39u
-.meas tran gb_low find v(xcore.gb) at=39u
-.meas tran ga_top find v(xcore.ga) at=79u
-.meas tran gb_top find v(xcore.gb) at=79u
-.meas tran vref_top find v(vref) at=79u
-.meas tran vgate_code0_v param='max(ga_low, gb_low)'
-.meas tran vgate_top_error_mv param='1000*(vref_top - min(ga_top, gb_top))'
+* Both cores print under the same names, so the rows judge each of them.
+.control
+tran 20n 80u 0 100n
+
+* ideal vref
+meas tran ga_low find v(xcore.ga) at=39u
+meas tran gb_low find v(xcore.gb) at=39u
+meas tran ga_top find v(xcore.ga) at=79u
+meas tran gb_top find v(xcore.gb) at=79u
+meas tran vref_top find v(vref) at=79u
+let vgate_code0_v = max(ga_low, gb_low)
+let vgate_top_error_mv = 1000*(vref_top - min(ga_top, gb_top))
+print vgate_code0_v vgate_top_error_mv
+
+* vref through rsource
+meas tran ga_low_fed find v(xcore_fed.ga) at=39u
+meas tran gb_low_fed find v(xcore_fed.gb) at=39u
+meas tran ga_top_fed find v(xcore_fed.ga) at=79u
+meas tran gb_top_fed find v(xcore_fed.gb) at=79u
+meas tran source_top find v(vref_source) at=79u
+meas tran pin_top find v(vref_fed) at=79u
+let vgate_code0_v = max(ga_low_fed, gb_low_fed)
+let vgate_top_error_mv = 1000*(source_top - min(ga_top_fed, gb_top_fed))
+let vref_drop_code15_mv = 1000*(source_top - pin_top)
+print vgate_code0_v vgate_top_error_mv vref_drop_code15_mv
+.endc
 .end

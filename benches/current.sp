@@ -1,4 +1,5 @@
-Ondalo control-path current at codes 0, 8 and 15
+Ondalo control-path current at every code, and the part drawn from vref
+.param period=12u
 .include ../spice/ondalo_core.sp
 .include ../spice/ind_drain.sp
 
@@ -6,11 +7,11 @@ Ondalo control-path current at codes 0, 8 and 15
 vvdd vdd 0 {vdd}
 vvref vref 0 {vref}
 
-* code 0, then 8 at 40 us, then 15 at 80 us; 1 ns edges through 1 kohm
-vb0 s0 0 pwl(0 0 80u 0 80.001u {vdd})
-vb1 s1 0 pwl(0 0 80u 0 80.001u {vdd})
-vb2 s2 0 pwl(0 0 80u 0 80.001u {vdd})
-vb3 s3 0 pwl(0 0 40u 0 40.001u {vdd})
+* The bits count up from code 0, one code a period, with 1 ns edges through 1 kohm.
+vb0 s0 0 pulse(0 {vdd} {period} 1n 1n {period-1n} {2*period})
+vb1 s1 0 pulse(0 {vdd} {2*period} 1n 1n {2*period-1n} {4*period})
+vb2 s2 0 pulse(0 {vdd} {4*period} 1n 1n {4*period-1n} {8*period})
+vb3 s3 0 pulse(0 {vdd} {8*period} 1n 1n {8*period-1n} {16*period})
 rb0 s0 b0 1k
 rb1 s1 b1 1k
 rb2 s2 b2 1k
@@ -20,17 +21,28 @@ xcore vdd 0 vref b0 b1 b2 b3 da db ondalo_core
 xla da 0 ind_drain
 xlb db 0 ind_drain
 
-.tran 20n 120u 0 100n
-
-* supply and reference together, averaged over the settled end of each code
-.meas tran vdd_code0 avg i(vvdd) from=30u to=39u
-.meas tran vref_code0 avg i(vvref) from=30u to=39u
-.meas tran vdd_code8 avg i(vvdd) from=70u to=79u
-.meas tran vref_code8 avg i(vvref) from=70u to=79u
-.meas tran vdd_code15 avg i(vvdd) from=110u to=119u
-.meas tran vref_code15 avg i(vvref) from=110u to=119u
-.meas tran i_code0_ua param='-1e6*(vdd_code0 + vref_code0)'
-.meas tran i_code8_ua param='-1e6*(vdd_code8 + vref_code8)'
-.meas tran i_code15_ua param='-1e6*(vdd_code15 + vref_code15)'
-.meas tran i_total_ua param='max(i_code0_ua, max(i_code8_ua, i_code15_ua))'
+* Each code is averaged over the last third of its period, from 7 us after its step,
+* so the spikes that a code step puts on the vref current are over. The loop's 12 us
+* must stay equal to the .param above.
+.control
+tran 20n 192u 0 100n
+let worst = 0
+let lowest_vref = 1
+let highest_vref = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let start = ($k + 0.6)*12u
+  let stop = ($k + 0.95)*12u
+  meas tran vdd_average avg i(vvdd) from=$&start to=$&stop
+  meas tran vref_average avg i(vvref) from=$&start to=$&stop
+  let i_vref_code{$k}_ua = -1e6*vref_average
+  let i_code{$k}_ua = -1e6*(vdd_average + vref_average)
+  print i_vref_code{$k}_ua i_code{$k}_ua
+  let worst = max(worst, i_code{$k}_ua)
+  let lowest_vref = min(lowest_vref, -vref_average)
+  let highest_vref = max(highest_vref, -vref_average)
+end
+let i_total_ua = worst
+let i_vref_change_ua = 1e6*(highest_vref - lowest_vref)
+print i_total_ua i_vref_change_ua
+.endc
 .end

@@ -1,4 +1,4 @@
-Ondalo power-up: gate peak and buffer start-up, both supply orders, fast and slow ramps
+Ondalo power-up: gate peak and buffer start-up, both supply orders, fast and slow ramps, codes 0, 8 and 15
 .param code=0 order=0 ramp=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -50,8 +50,9 @@ foreach order 0 1
   end
 end
 
+* Code 0 shows how far the through state drifts toward a load on a slow ramp.
 foreach order 0 1
-  foreach k 8 15
+  foreach k 0 8 15
     alterparam order=$order
     alterparam code=$k
     alterparam ramp=10m
