@@ -112,3 +112,13 @@ Every row that needed more than one try is recorded here with the change, the fi
      - ``make taps`` on the extracted term and gatenet at all five corners (2026-12-23). It proposes 51 6 5 5 4 5 4 5 4 5 5 5 5 6 5, within one unit of attempt 2 at every tap. Attempt 2 was kept, because every step row is met with it on the extracted core.
      - rise_max_db -0.167 dB (slow_cold), fall_min_db 0.845 dB (tt), extracted
      - ``make taps``, then the sign-off run in the README
+
+Model rows with the RF access
+-----------------------------
+
+Once the element deck carried the RF access (3 ohm in each drain, 1 ohm and 10 pH in the shared return), the model bench's termination run still put its ports on the core's own pins with vss on node 0. The model then missed the access altogether, and the rows reached err_low_db 0.8666 dB and err_high_db 2.2268 dB at fast_cold (``signoff sim signoff/ondalo.toml model --corner fast_cold``, extracted core), against 0.5 and 1.5 dB. The termination run now instantiates spice/access.sp as the element does, with its ports on da and db and the supplies on the core's vss. The model reads the same file, takes the access out of the run's impedance matrix, fits each bare termination's parallel RC and the capacitance between the drains (0.67 to 0.97 fF over the codes at fast_cold), and closes the coupler with one two-port load built from those, the access and the two inductors. Recomposed from the same fast_cold runs, the load without the capacitance between the drains left 0.038 dB, and with it 0.0007 dB. At the five corners the rows are 0.0006 to 0.0009 dB and 0.0002 to 0.0010 dB (the same command over all five corners, extracted). The model fault still moves the element alone, by 2.02 dB on codes 0 to 12 at every corner.
+
+AM slope at code 1
+------------------
+
+The model took the AM slope from its monotone cubic through the codes' fits. The node of code 1 at 0.50 V ends a gap of 0.5 V with no code, so the cubic sets its slope there from the shallow secant across the gap: -0.82 1/V against -1.57 1/V from the element at tt, and -0.13 against -0.57 1/V at slow_cold (model bench with the access, extracted). The element's own slope now comes from a short run of the element at 90 GHz with vref 5 mV below and above its value, which moves every tap in proportion, and is the difference of ln\|S21\| over that of the mean gate voltage read at each step. The AM noise takes that slope, and the model's is printed beside it. At codes 8 and 14 the two agree within 1 % at every corner.
