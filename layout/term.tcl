@@ -1,35 +1,32 @@
-# term: MA and MB in common centroid ABBA, with their source rppd south of the pair
+# term: MA and MB in common centroid ABBA, their source rppd south of the pair, RF pins north
 
 source [file join [file dirname [info script]] common.tcl]
-
-# one cut of each via from metal1 up to metal5, on small pads
-proc stack {x y} {
-    foreach layer {metal2 metal3 metal4} {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    foreach via {via1 via2 via3 via4} {
-        rect $via [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
 
 load term -silent
 box 0 0 0 0
 
 # devices
 # Each half has four 2u fingers, S D S D S, so both drain stripes sit inside
-# and each drain diffusion is shared by two fingers. The generator calls the
-# outer stripes drains, so its drain vias land on our sources. Gates are
-# contacted on the south side only, which leaves the north side to the drains.
+# and each drain diffusion is shared by two fingers. The halves are drawn with
+# no gate contacts and no vias: a poly bar joins each half's gates south of the
+# diffusion, and the source stripes run straight over it in metal1, so no
+# metal2 lies beside the drain stripes.
 set half [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 4 guard 0 \
-    topc 0 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 100 doports 0]
+    topc 0 botc 0 conn_gates 0 viagate 0 viasrc 0 viadrn 0 doports 0]
 set dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 guard 0 \
     topc 0 botc 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 0]
-set resistor [magic::gencell_makecell sg13g2::rppd w 10 l 0.7 bar 0 guard 0 doports 0]
 
-# row, centred on x = 0: dummy A B B A dummy, 1 um between diffusions
+# RSA is drawn as two parallel halves, one under each A half, so that neither A
+# half reaches its resistor through the other. RSB lies in a second row, under
+# the gap between them.
+set resistor_a [magic::gencell_makecell sg13g2::rppd w 5 l 0.7 bar 0 guard 0 doports 0]
+set resistor_b [magic::gencell_makecell sg13g2::rppd w 10 l 0.7 bar 0 guard 0 doports 0]
+
+# row, centred on x = 0: dummy A B B A dummy, 1.5 um between the A and B
+# diffusions, because their drain stacks face each other
 set xb 1.67
-set xa 5.01
-set xd 7.84
+set xa 5.51
+set xd 8.34
 place $half MA1 -$xa 0
 place $half MB1 -$xb 0
 place $half MB2 $xb 0
@@ -37,19 +34,16 @@ place $half MA2 $xa 0
 place $dummy DW -$xd 0
 place $dummy DE $xd 0
 
-# rppd south of the pair, RSA under the west half and RSB under the east half,
-# with room between them for the gate lines
-set xr 7.8
-set yr -5.3
-place $resistor RSA -$xr $yr
-place $resistor RSB $xr $yr
-set north_head [expr {$yr + 0.405}]
-set south_head [expr {$yr - 0.775}]
+set ya -5.3
+set yb -8.4
+place $resistor_a RSA1 -$xa $ya
+place $resistor_a RSA2 $xa $ya
+place $resistor_b RSB 0 $yb
 
 # substrate ring
 set ring_x 13.4
-set ring_s -6.7
-set ring_n 2.6
+set ring_s -10.4
+set ring_n 6.0
 set ring_w 0.6
 set edge_s [expr {$ring_s - $ring_w}]
 foreach {x1 y1 x2 y2} [list \
@@ -62,118 +56,187 @@ foreach {x1 y1 x2 y2} [list \
     rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
 
-# dummies: every stripe down to the gate bar and up to the ring
+# dummies: every stripe down to the gate bar, and the bar out to the ring
+rect metal1 -$ring_x -1.205 [expr {-$xd + 0.64}] -1.045
+rect metal1 [expr {$xd - 0.64}] -1.205 $ring_x -1.045
 foreach x [list -$xd $xd] {
-    rect metal1 [expr {$x - 0.64}] -1.205 [expr {$x + 0.64}] -1.045
     foreach stripe {-0.51 0 0.51} {
         set xs [expr {$x + $stripe}]
-        rect metal1 [expr {$xs - 0.13}] -1.205 [expr {$xs + 0.13}] $ring_n
+        rect metal1 [expr {$xs - 0.13}] -1.205 [expr {$xs + 0.13}] 1.025
     }
 }
 
-# rppd south heads to the ring
-foreach x [list -$xr $xr] {
-    rect metal1 [expr {$x - 4.9}] $ring_s [expr {$x + 4.9}] [expr {$south_head + 0.2}]
+# gates
+# Each half's four fingers end on a poly bar 0.18 um below the diffusion. The
+# A bars run out to a contact beyond the outer source stripe, the B bars meet
+# in the middle, where one contact serves both.
+set poly_n -1.18
+set poly_s -1.5
+set contact_y -1.34
+proc gate_contact {x} {
+    global poly_s poly_n contact_y
+    rect poly [expr {$x - 0.15}] $poly_s [expr {$x + 0.15}] $poly_n
+    rect pc [expr {$x - 0.08}] [expr {$contact_y - 0.08}] [expr {$x + 0.08}] [expr {$contact_y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$contact_y - 0.13}] [expr {$x + 0.13}] [expr {$contact_y + 0.13}]
 }
+set gate_a [expr {$xa + 1.6}]
+rect poly [expr {-$gate_a}] $poly_s [expr {-$xa + 0.83}] $poly_n
+rect poly [expr {$xa - 0.83}] $poly_s $gate_a $poly_n
+rect poly [expr {-$xb - 0.83}] $poly_s [expr {$xb + 0.83}] $poly_n
+gate_contact -$gate_a
+gate_contact $gate_a
+gate_contact 0
 
-# drains
-# Each half's two drain stripes meet in a metal1 bar north of the poly ends,
-# and one via stack takes the bar up to metal5. The drains stay on 0.4u metal5,
-# which extracted lower than TopMetal: a TopVia pad alone is about 0.3 fF.
-# Each drain branches at x = 0, so its two halves see mirror images of the
-# wiring, and only the stem that both share steps aside.
-set bar_y 1.55
-foreach x [list -$xa -$xb $xb $xa] {
-    foreach stripe {-0.51 0.51} {
-        set xs [expr {$x + $stripe}]
-        rect metal1 [expr {$xs - 0.13}] 0.9 [expr {$xs + 0.13}] [expr {$bar_y + 0.2}]
-    }
-    rect metal1 [expr {$x - 0.64}] [expr {$bar_y - 0.2}] [expr {$x + 0.64}] [expr {$bar_y + 0.2}]
-    stack $x $bar_y
+# ga: both A contacts drop in metal1 to a metal4 bar across the row, then
+# metal3 down to the south edge, over RSB. The gate pins are 3.5u apart, as
+# the gate resistors' ends are.
+set pin_x 1.75
+set ga_y -3.6
+foreach x [list -$gate_a $gate_a] {
+    rect metal1 [expr {$x - 0.13}] [expr {$ga_y - 0.2}] [expr {$x + 0.13}] $contact_y
+    stack metal1 metal4 [expr {$x - 0.2}] [expr {$ga_y - 0.2}] [expr {$x + 0.2}] [expr {$ga_y + 0.2}]
 }
+rect metal4 [expr {-$gate_a - 0.2}] [expr {$ga_y - 0.2}] [expr {$gate_a + 0.2}] [expr {$ga_y + 0.2}]
+vias via3 [expr {-$pin_x - 0.2}] [expr {$ga_y - 0.2}] [expr {-$pin_x + 0.2}] [expr {$ga_y + 0.2}]
+rect metal3 [expr {-$pin_x - 0.2}] [expr {$edge_s + 0.2}] [expr {-$pin_x + 0.2}] $ga_y
 
-# db: a metal5 bar between the B stacks, a stem from its middle and a step east.
-# It passes under the da bar on metal4.
-set db_x 2.5
-set step_y 2.4
-set da_y 3.4
-set top 4.4
-rect metal5 [expr {-$xb - 0.2}] [expr {$bar_y - 0.2}] [expr {$xb + 0.2}] [expr {$bar_y + 0.2}]
-rect metal5 -0.2 $bar_y 0.2 $step_y
-rect metal5 -0.2 [expr {$step_y - 0.2}] [expr {$db_x + 0.2}] [expr {$step_y + 0.2}]
-rect metal5 [expr {$db_x - 0.2}] $step_y [expr {$db_x + 0.2}] [expr {$da_y - 0.45}]
-rect metal4 [expr {$db_x - 0.2}] [expr {$da_y - 0.85}] [expr {$db_x + 0.2}] [expr {$da_y + 0.85}]
-rect via4 [expr {$db_x - 0.15}] [expr {$da_y - 0.8}] [expr {$db_x + 0.15}] [expr {$da_y - 0.5}]
-rect via4 [expr {$db_x - 0.15}] [expr {$da_y + 0.5}] [expr {$db_x + 0.15}] [expr {$da_y + 0.8}]
-rect metal5 [expr {$db_x - 0.2}] [expr {$da_y + 0.45}] [expr {$db_x + 0.2}] $top
+# gb: a metal1 stub north into the gap between the B halves, up to metal3,
+# then south over the middle and east to its pin
+set gb_y -3.0
+rect metal1 -0.15 $contact_y 0.15 -0.6
+stack metal1 metal3 -0.15 -1.1 0.15 -0.6
+rect metal3 -0.15 [expr {$gb_y - 0.2}] 0.15 -0.8
+rect metal3 -0.15 [expr {$gb_y - 0.2}] [expr {$pin_x + 0.2}] [expr {$gb_y + 0.2}]
+rect metal3 [expr {$pin_x - 0.2}] [expr {$edge_s + 0.2}] [expr {$pin_x + 0.2}] $gb_y
 
-# da: the A stacks up to a metal5 bar north of the db step, and a stem from its middle
-foreach x [list -$xa $xa] {
-    rect metal5 [expr {$x - 0.2}] [expr {$bar_y - 0.2}] [expr {$x + 0.2}] $da_y
+foreach {gate x} [list ga -$pin_x gb $pin_x] {
+    vias via2 [expr {$x - 0.2}] [expr {$edge_s + 0.2}] [expr {$x + 0.2}] [expr {$edge_s + 0.6}]
+    rect metal2 [expr {$x - 0.2}] $edge_s [expr {$x + 0.2}] [expr {$edge_s + 0.6}]
+    pin $gate metal2 [expr {$x - 0.2}] $edge_s [expr {$x + 0.2}] [expr {$edge_s + 0.4}]
 }
-rect metal5 [expr {-$xa - 0.2}] [expr {$da_y - 0.2}] [expr {$xa + 0.2}] [expr {$da_y + 0.2}]
-rect metal5 -0.2 $da_y 0.2 $top
-
-pin da metal5 -0.2 [expr {$top - 0.4}] 0.2 $top
-pin db metal5 [expr {$db_x - 0.2}] [expr {$top - 0.4}] [expr {$db_x + 0.2}] $top
 
 # sources
-# The outer stripes carry the generator's via1, and metal2 takes each one south,
-# over the gate bar, to a source bar under its half. The B halves share one bar.
-set src_y -1.7
+# Every source stripe runs down in metal1 to a bar under its half, and each bar
+# runs straight down, 2.3 um wide, onto its own resistor's north head. The B
+# halves share one bar, which reaches RSB through the gap between RSA1 and RSA2.
+set src_n -1.7
+set src_s -2.3
+set head_n [expr {$ya + 0.735}]
+set head_b [expr {$yb + 0.735}]
 foreach x [list -$xa -$xb $xb $xa] {
     foreach stripe {-1.02 0 1.02} {
         set xs [expr {$x + $stripe}]
-        rect metal2 [expr {$xs - 0.1}] $src_y [expr {$xs + 0.1}] -0.8
+        rect metal1 [expr {$xs - 0.13}] $src_n [expr {$xs + 0.13}] -0.93
     }
 }
-rect metal2 [expr {-$xa - 1.12}] [expr {$src_y - 0.2}] [expr {-$xa + 1.12}] [expr {$src_y + 0.2}]
-rect metal2 [expr {$xa - 1.12}] [expr {$src_y - 0.2}] [expr {$xa + 1.12}] [expr {$src_y + 0.2}]
-rect metal2 [expr {-$xb - 1.12}] [expr {$src_y - 0.2}] [expr {$xb + 1.68}] [expr {$src_y + 0.2}]
-
-# sa: the two A bars joined on metal3
-rect metal3 [expr {-$xa - 0.2}] [expr {$src_y - 0.2}] [expr {$xa + 0.2}] [expr {$src_y + 0.2}]
 foreach x [list -$xa $xa] {
-    rect via2 [expr {$x - 0.15}] [expr {$src_y - 0.15}] [expr {$x + 0.15}] [expr {$src_y + 0.15}]
+    rect metal1 [expr {$x - 1.15}] [expr {$head_n - 0.1}] [expr {$x + 1.15}] $src_n
 }
-net sa metal3 -0.5 [expr {$src_y - 0.2}] 0.5 [expr {$src_y + 0.2}]
-net sb metal2 -0.5 [expr {$src_y - 0.2}] 0.5 [expr {$src_y + 0.2}]
+rect metal1 [expr {-$xb - 1.15}] $src_s [expr {$xb + 1.15}] $src_n
+rect metal1 -2.3 [expr {$head_b - 0.1}] 2.3 $src_s
 
-# source straps, each stopping on the north head of its rppd
-rect metal2 [expr {-$xa - 0.2}] $north_head [expr {-$xa + 0.2}] $src_y
-rect metal2 [expr {$xb + 1.28}] $north_head [expr {$xb + 1.68}] $src_y
-
-# gates
-# Each half's gate bar runs out to a metal1 drop: outward for the A halves,
-# to the middle for the B halves, where their two bars meet.
-set gate_y -1.125
-set drop_a [expr {$xa + 1.17 + 0.5}]
-rect metal1 [expr {-$drop_a - 0.1}] [expr {$gate_y - 0.08}] [expr {-$xa - 1.0}] [expr {$gate_y + 0.08}]
-rect metal1 [expr {$xa + 1.0}] [expr {$gate_y - 0.08}] [expr {$drop_a + 0.1}] [expr {$gate_y + 0.08}]
-rect metal1 [expr {-$xb + 1.0}] [expr {$gate_y - 0.08}] [expr {$xb - 1.0}] [expr {$gate_y + 0.08}]
-
-# ga: both A drops to a metal1 bar across the row, then metal2 to the south edge.
-# The gate pins are 3.5u apart, as the gate resistors' ends are.
-set ga_y -3.95
-set pin_x 1.75
-foreach x [list -$drop_a $drop_a] {
-    rect metal1 [expr {$x - 0.1}] [expr {$ga_y - 0.15}] [expr {$x + 0.1}] $gate_y
+# The two halves of sa carry equal currents, so one thin line is enough to make
+# them one net.
+foreach x [list -$xa $xa] {
+    stack metal1 metal4 [expr {$x - 0.2}] [expr {$src_s - 0.2}] [expr {$x + 0.2}] [expr {$src_s + 0.2}]
 }
-rect metal1 [expr {-$drop_a - 0.1}] [expr {$ga_y - 0.15}] [expr {$drop_a + 0.1}] [expr {$ga_y + 0.15}]
-rect metal2 [expr {-$pin_x - 0.18}] $edge_s [expr {-$pin_x + 0.18}] [expr {$ga_y + 0.2}]
-rect via1 [expr {-$pin_x - 0.13}] [expr {$ga_y - 0.1}] [expr {-$pin_x + 0.13}] [expr {$ga_y + 0.1}]
+rect metal4 -$xa [expr {$src_s - 0.2}] $xa [expr {$src_s + 0.2}]
+net sa metal1 [expr {-$xa - 0.5}] $src_s [expr {-$xa + 0.5}] $src_n
+net sb metal1 -0.5 $src_s 0.5 $src_n
 
-# gb: the middle drop, a step east on metal2, then down to the south edge
-set gb_y -3.3
-rect metal1 -0.1 [expr {$gb_y - 0.2}] 0.1 $gate_y
-rect metal1 -0.15 [expr {$gb_y - 0.2}] 0.15 [expr {$gb_y + 0.2}]
-rect via1 -0.13 [expr {$gb_y - 0.13}] 0.13 [expr {$gb_y + 0.13}]
-rect metal2 -0.2 [expr {$gb_y - 0.2}] [expr {$pin_x + 0.18}] [expr {$gb_y + 0.2}]
-rect metal2 [expr {$pin_x - 0.18}] $edge_s [expr {$pin_x + 0.18}] [expr {$gb_y + 0.2}]
+# RF ground
+# Each rppd's south head joins the ring in metal1: RSA1 and RSA2 sideways, RSB
+# down to the south side. Via arrays cover those joins up to metal5, with Via1
+# kept clear of the heads' own via rows, and the plates run out to the sides of
+# the ring. There a stack of every metal up to TopMetal1, 3.6 um wide, climbs
+# to the vss pins on the north edge. South of RSB the arrays leave a window for
+# each gate line. Arrays of one level that touch would merge into one array
+# without the 0.29 um steps, so each plate's arrays stop 0.3 um short of the
+# strap's and only their metals meet.
+set south_a [expr {$ya - 0.445}]
+set south_b [expr {$yb - 0.445}]
+set link_a -7.25
+set via_a [expr {$ya - 0.9}]
+set via_b [expr {$yb - 0.9}]
+set plate_s [expr {$ring_s + 0.25}]
+set strap_in 10.4
+set plate_in 10.1
+set strap_out [expr {$ring_x + $ring_w}]
+rect metal1 -$ring_x $link_a [expr {-$xa + 2.48}] $south_a
+rect metal1 [expr {$xa - 2.48}] $link_a $ring_x $south_a
+rect metal1 -$ring_x $ring_s $ring_x $south_b
+proc span {side a b} {
+    list [expr {min($side * $a, $side * $b)}] [expr {max($side * $a, $side * $b)}]
+}
+proc plate {x1 y1 x2 y2 top} {
+    vias via1 $x1 $y1 $x2 $top
+    rect metal2 $x1 $top $x2 $y2
+    foreach via {via2 via3 via4} {
+        vias $via $x1 $y1 $x2 $y2
+    }
+}
+foreach side {-1 1} {
+    lassign [span $side $strap_in $strap_out] x1 x2
+    rect metal1 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
+    stack metal1 metal6 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
 
-pin ga metal2 [expr {-$pin_x - 0.18}] $edge_s [expr {-$pin_x + 0.18}] [expr {$edge_s + 0.4}]
-pin gb metal2 [expr {$pin_x - 0.18}] $edge_s [expr {$pin_x + 0.18}] [expr {$edge_s + 0.4}]
-pin vss metal1 [expr {-$ring_x - $ring_w}] $edge_s -$ring_x $ring_s
+    lassign [span $side 3.03 $plate_in] x1 x2
+    plate $x1 $link_a $x2 $south_a $via_a
+    lassign [span $side 2.2 $plate_in] x1 x2
+    plate $x1 $plate_s $x2 $south_b $via_b
+
+    lassign [span $side $plate_in $strap_in] x1 x2
+    foreach metal {metal2 metal3 metal4 metal5} {
+        rect $metal $x1 $link_a $x2 $south_a
+        rect $metal $x1 $plate_s $x2 $south_b
+    }
+}
+plate -1.3 $plate_s 1.3 $south_b $via_b
+
+# drains
+# Each half's two drain stripes climb into a pad 0.67 um north of the source
+# stripes, and a stack of 4 x 3 via arrays takes the pad to metal5.
+set pad_s 1.6
+set pad_n 2.72
+set pad_w 0.76
+foreach x [list -$xa -$xb $xb $xa] {
+    foreach stripe {-0.51 0.51} {
+        set xs [expr {$x + $stripe}]
+        rect metal1 [expr {$xs - 0.13}] 0.9 [expr {$xs + 0.13}] [expr {$pad_s + 0.1}]
+    }
+    stack metal1 metal5 [expr {$x - $pad_w}] $pad_s [expr {$x + $pad_w}] $pad_n
+}
+
+# db: both B pads in one metal5 plate, TopVia1 over it, then TopMetal1 north
+# over the da join, the one crossing, and east to its pin
+set db_n 3.06
+rect metal5 [expr {-$xb - $pad_w}] $pad_s [expr {$xb + $pad_w}] $db_n
+vias via5 -1.6 [expr {$pad_s - 0.32}] 1.6 [expr {$db_n + 0.32}]
+set join_s 4.26
+set join_n 4.86
+set run_s 5.36
+set top [expr {$run_s + 1.64}]
+rect metal6 -0.82 $db_n 0.82 $top
+rect metal6 -0.82 $run_s [expr {$xa + 1.05}] $top
+
+# da: a metal5 join from A1 to A2 north of the B plate, with TopVia1 where it
+# turns up at A1
+rect metal5 [expr {-$xa - 0.3}] $join_s [expr {$xa + 0.3}] $join_n
+foreach x [list -$xa $xa] {
+    rect metal5 [expr {$x - 0.3}] $pad_n [expr {$x + 0.3}] $join_s
+}
+rect metal5 [expr {-$xa - 0.73}] $join_s [expr {-$xa + 0.73}] [expr {$top - 0.32}]
+vias via5 [expr {-$xa - 1.05}] [expr {$join_s - 0.32}] [expr {-$xa + 1.05}] $top
+
+pin da metal6 [expr {-$xa - 1.05}] [expr {$top - 1.64}] [expr {-$xa + 1.05}] $top
+pin db metal6 [expr {$xa - 1.05}] [expr {$top - 1.64}] [expr {$xa + 1.05}] $top
+foreach side {-1 1} {
+    set x1 [expr {min($side * $strap_in, $side * $strap_out)}]
+    set x2 [expr {max($side * $strap_in, $side * $strap_out)}]
+    rect metal6 $x1 [expr {$ring_n + $ring_w}] $x2 $top
+}
+pin vss metal6 -$strap_out [expr {$top - 1.64}] -$strap_in $top
+net vss metal6 $strap_in [expr {$top - 1.64}] $strap_out $top
 
 select top cell
 writeall force
