@@ -159,8 +159,8 @@ set link_a -7.25
 set via_a [expr {$ya - 0.9}]
 set via_b [expr {$yb - 0.9}]
 set plate_s [expr {$ring_s + 0.25}]
-set strap_in 10.4
-set plate_in 10.1
+set strap_in 11.4
+set plate_in 11.1
 set strap_out [expr {$ring_x + $ring_w}]
 rect metal1 -$ring_x $link_a [expr {-$xa + 2.48}] $south_a
 rect metal1 [expr {$xa - 2.48}] $link_a $ring_x $south_a
@@ -211,7 +211,7 @@ foreach x [list -$xa -$xb $xb $xa] {
 # over the da join, the one crossing, and east to its pin
 set db_n 3.06
 rect metal5 [expr {-$xb - $pad_w}] $pad_s [expr {$xb + $pad_w}] $db_n
-vias via5 -1.6 [expr {$pad_s - 0.32}] 1.6 [expr {$db_n + 0.32}]
+vias via5 -2.02 [expr {$pad_s - 0.32}] 2.02 [expr {$db_n + 0.32}]
 set join_s 4.26
 set join_n 4.86
 set run_s 5.36
@@ -225,8 +225,8 @@ rect metal5 [expr {-$xa - 0.3}] $join_s [expr {$xa + 0.3}] $join_n
 foreach x [list -$xa $xa] {
     rect metal5 [expr {$x - 0.3}] $pad_n [expr {$x + 0.3}] $join_s
 }
-rect metal5 [expr {-$xa - 0.73}] $join_s [expr {-$xa + 0.73}] [expr {$top - 0.32}]
-vias via5 [expr {-$xa - 1.05}] [expr {$join_s - 0.32}] [expr {-$xa + 1.05}] $top
+rect metal5 [expr {-$xa - 1.15}] $join_s [expr {-$xa + 1.15}] [expr {$top - 0.32}]
+vias via5 [expr {-$xa - 1.47}] [expr {$join_s - 0.32}] [expr {-$xa + 1.47}] $top
 
 pin da metal6 [expr {-$xa - 1.05}] [expr {$top - 1.64}] [expr {-$xa + 1.05}] $top
 pin db metal6 [expr {$xa - 1.05}] [expr {$top - 1.64}] [expr {$xa + 1.05}] $top
