@@ -18,7 +18,7 @@ box 0 0 0 0
 # its gate ends face north, and term on the RF edge. Each gate resistor's end then sits
 # straight below its gate pin of term, 1 um away.
 set term_x 63.0
-set term_y 107.8
+set term_y 108.8
 set gate_x [expr {$term_x - 3.25}]
 set gate_y 93.7
 place dac xdac 0 0
@@ -29,7 +29,7 @@ place term xterm $term_x $term_y
 # ga and gb, gate network to term
 foreach {gate offset} {ga -1.75 gb 1.75} {
     set x [expr {$term_x + $offset}]
-    net $gate metal2 [expr {$x - 0.18}] [expr {$gate_y + 1.9}] [expr {$x + 0.18}] [expr {$term_y - 10.6}]
+    net $gate metal2 [expr {$x - 0.18}] [expr {$gate_y + 1.9}] [expr {$x + 0.18}] [expr {$term_y - 11.6}]
 }
 
 # RF edge: term's TopMetal1 pins, ground, drain, drain, ground, 11.02 um between
@@ -90,7 +90,7 @@ via via2 -4.0 34.6
 rect metal1 -4.4 94.3 [expr {$gate_x + 1.0}] 95.3
 via via1 -4.0 94.8
 via via2 -4.0 94.8
-rect metal1 [expr {$gate_x + 0.3}] 94.3 [expr {$gate_x + 0.9}] [expr {$term_y - 10.5}]
+rect metal1 [expr {$gate_x + 0.3}] 94.3 [expr {$gate_x + 0.9}] [expr {$term_y - 11.5}]
 pin vss metal2 0.39 -3.6 0.61 -3.2
 
 # Only the GDS is written: saving the leaves again from here would round their

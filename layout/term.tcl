@@ -35,14 +35,14 @@ place $dummy DW -$xd 0
 place $dummy DE $xd 0
 
 set ya -5.3
-set yb -8.4
+set yb -9.4
 place $resistor_a RSA1 -$xa $ya
 place $resistor_a RSA2 $xa $ya
 place $resistor_b RSB 0 $yb
 
 # substrate ring
 set ring_x 13.4
-set ring_s -10.4
+set ring_s -11.4
 set ring_n 6.0
 set ring_w 0.6
 set edge_s [expr {$ring_s - $ring_w}]
@@ -146,19 +146,20 @@ net sb metal1 -0.5 $src_s 0.5 $src_n
 
 # RF ground
 # Each rppd's south head joins the ring in metal1: RSA1 and RSA2 sideways, RSB
-# down to the south side. Via arrays cover those joins up to metal5, with Via1
-# kept clear of the heads' own via rows, and the plates run out to the sides of
-# the ring. There a stack of every metal up to TopMetal1, 3.6 um wide, climbs
-# to the vss pins on the north edge. South of RSB the arrays leave a window for
-# each gate line. Arrays of one level that touch would merge into one array
-# without the 0.29 um steps, so each plate's arrays stop 0.3 um short of the
-# strap's and only their metals meet.
+# down to the south side. Via arrays on every level cover those joins up to
+# TopMetal1, with Via1 kept clear of the heads' own via rows, and TopMetal1
+# carries them out to the sides of the ring. There a stack of every metal up to
+# TopMetal1, 2.6 um wide, climbs to the vss pins on the north edge. Under RSB
+# the arrays of Via1 to Via3 leave a window for each gate line and its pin.
+# Arrays of one level that touch would merge into one array without the 0.29 um
+# steps, so each plate's arrays stop 0.3 um short of the strap's and only their
+# metals meet.
 set south_a [expr {$ya - 0.445}]
 set south_b [expr {$yb - 0.445}]
-set link_a -7.25
+set link_a -8.25
 set via_a [expr {$ya - 0.9}]
 set via_b [expr {$yb - 0.9}]
-set plate_s [expr {$ring_s + 0.25}]
+set plate_s [expr {$edge_s + 0.05}]
 set strap_in 11.4
 set plate_in 11.1
 set strap_out [expr {$ring_x + $ring_w}]
@@ -168,10 +169,10 @@ rect metal1 -$ring_x $ring_s $ring_x $south_b
 proc span {side a b} {
     list [expr {min($side * $a, $side * $b)}] [expr {max($side * $a, $side * $b)}]
 }
-proc plate {x1 y1 x2 y2 top} {
+proc plate {x1 y1 x2 y2 top levels} {
     vias via1 $x1 $y1 $x2 $top
     rect metal2 $x1 $top $x2 $y2
-    foreach via {via2 via3 via4} {
+    foreach via $levels {
         vias $via $x1 $y1 $x2 $y2
     }
 }
@@ -181,24 +182,31 @@ foreach side {-1 1} {
     stack metal1 metal6 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
 
     lassign [span $side 3.03 $plate_in] x1 x2
-    plate $x1 $link_a $x2 $south_a $via_a
+    plate $x1 $link_a $x2 $south_a $via_a {via2 via3 via4}
     lassign [span $side 2.2 $plate_in] x1 x2
-    plate $x1 $plate_s $x2 $south_b $via_b
+    plate $x1 $plate_s $x2 $south_b $via_b {via2 via3}
 
     lassign [span $side $plate_in $strap_in] x1 x2
     foreach metal {metal2 metal3 metal4 metal5} {
         rect $metal $x1 $link_a $x2 $south_a
         rect $metal $x1 $plate_s $x2 $south_b
     }
+    lassign [span $side 3.03 $strap_out] x1 x2
+    rect metal6 $x1 $edge_s $x2 $south_a
+    lassign [span $side 3.35 $plate_in] x1 x2
+    rect via5 $x1 $link_a $x2 [expr {$south_a - 0.32}]
 }
-plate -1.3 $plate_s 1.3 $south_b $via_b
+plate -1.3 $plate_s 1.3 $south_b $via_b {via2 via3}
+vias via4 -$plate_in $plate_s $plate_in $south_b
+rect metal6 -3.03 $edge_s 3.03 $south_b
+rect via5 -$plate_in [expr {$edge_s + 0.32}] $plate_in [expr {$south_b - 0.32}]
 
 # drains
 # Each half's two drain stripes climb into a pad 0.67 um north of the source
 # stripes, and a stack of 4 x 3 via arrays takes the pad to metal5.
 set pad_s 1.6
 set pad_n 2.72
-set pad_w 0.76
+set pad_w 0.77
 foreach x [list -$xa -$xb $xb $xa] {
     foreach stripe {-0.51 0.51} {
         set xs [expr {$x + $stripe}]
@@ -211,7 +219,7 @@ foreach x [list -$xa -$xb $xb $xa] {
 # over the da join, the one crossing, and east to its pin
 set db_n 3.06
 rect metal5 [expr {-$xb - $pad_w}] $pad_s [expr {$xb + $pad_w}] $db_n
-vias via5 -2.02 [expr {$pad_s - 0.32}] 2.02 [expr {$db_n + 0.32}]
+vias via5 -1.6 [expr {$pad_s - 0.32}] 1.6 [expr {$db_n + 0.32}]
 set join_s 4.26
 set join_n 4.86
 set run_s 5.36
