@@ -9,7 +9,7 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlist layout picture plots sim taps test check crossings records mismatch clean
+.PHONY: all netlist layout picture plots sim taps test check crossings records mismatch access clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -97,6 +97,15 @@ records: taps
 mismatch: netlist layout build/python.stamp
 	signoff sim signoff/ondalo.toml sparam --corner tt --samples 100 -j 8 --out build/mismatch
 	$(PYTHON) -m ondalo.records mismatch build/mismatch/spec/sparam
+
+# The RF access sensitivity, outside CI: code 0 and code 15 |S21| at 90 GHz at tt and
+# slow_hot with the drain resistance and the return inductance each taken to four
+# times their estimates in spice/access.sp, and the table that the deck echoes
+access: netlist layout build/python.stamp
+	signoff sim signoff/ondalo.toml access_sweep --corner tt,slow_hot --out build/access
+	@for corner in tt slow_hot; do \
+	  echo "$$corner:"; grep '^access ' build/access/spec/access_sweep/$$corner/run.log || exit 1; \
+	done
 
 clean:
 	rm -rf build
