@@ -37,18 +37,16 @@ proc centre {cell name x y} {
 }
 
 # Via arrays
-# Each call draws one via level over the metal box x1 y1 x2 y2 and paints both
-# metals over it. Magic places the cuts. Via1 to Via4 are drawn as strips of three
-# rows, 0.29 um apart, because the kit wants 0.29 um between cuts once an array
-# has more than three rows and columns. TopMetal1 must enclose TopVia1 by 0.42 um,
-# so that contact is inset by 0.32 um in its box; TopVia2 keeps its 0.5 um border.
+# Each call draws the cuts of one level over the box x1 y1 x2 y2 with the metals
+# that they join, and Magic places the cuts. Via1 to Via4 go in strips of three
+# rows 0.29 um apart, because the kit wants 0.29 um between cuts once an array has
+# more than three rows and columns. TopMetal1 must enclose TopVia1 by 0.42 um, so
+# those cuts are inset by 0.32 um and only TopMetal1 is painted. The metal5 under
+# them is the caller's.
 proc vias {type x1 y1 x2 y2} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
-        via4 {metal4 metal5} via5 {metal5 metal6} via6 {metal6 metal7}}
+        via4 {metal4 metal5} via5 metal6 via6 {metal6 metal7}}
     set inset {via1 0.05 via2 0.05 via3 0.05 via4 0.05 via5 0.32 via6 0.0}
-    if {$type eq "via5"} {
-        set metals {via5 metal6}
-    }
     foreach metal [dict get $metals $type] {
         rect $metal $x1 $y1 $x2 $y2
     }
@@ -69,7 +67,7 @@ proc vias {type x1 y1 x2 y2} {
 }
 
 # a stack of via arrays from one metal to another over the same box
-proc stack {from to x1 y1 x2 y2} {
+proc via_stack {from to x1 y1 x2 y2} {
     set levels {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
     set vialist {via1 via2 via3 via4 via5 via6}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {

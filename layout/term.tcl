@@ -94,7 +94,7 @@ set pin_x 1.75
 set ga_y -3.6
 foreach x [list -$gate_a $gate_a] {
     rect metal1 [expr {$x - 0.13}] [expr {$ga_y - 0.2}] [expr {$x + 0.13}] $contact_y
-    stack metal1 metal4 [expr {$x - 0.2}] [expr {$ga_y - 0.2}] [expr {$x + 0.2}] [expr {$ga_y + 0.2}]
+    via_stack metal1 metal4 [expr {$x - 0.2}] [expr {$ga_y - 0.2}] [expr {$x + 0.2}] [expr {$ga_y + 0.2}]
 }
 rect metal4 [expr {-$gate_a - 0.2}] [expr {$ga_y - 0.2}] [expr {$gate_a + 0.2}] [expr {$ga_y + 0.2}]
 vias via3 [expr {-$pin_x - 0.2}] [expr {$ga_y - 0.2}] [expr {-$pin_x + 0.2}] [expr {$ga_y + 0.2}]
@@ -104,7 +104,7 @@ rect metal3 [expr {-$pin_x - 0.2}] [expr {$edge_s + 0.2}] [expr {-$pin_x + 0.2}]
 # then south over the middle and east to its pin
 set gb_y -3.0
 rect metal1 -0.15 $contact_y 0.15 -0.6
-stack metal1 metal3 -0.15 -1.1 0.15 -0.6
+via_stack metal1 metal3 -0.15 -1.1 0.15 -0.6
 rect metal3 -0.15 [expr {$gb_y - 0.2}] 0.15 -0.8
 rect metal3 -0.15 [expr {$gb_y - 0.2}] [expr {$pin_x + 0.2}] [expr {$gb_y + 0.2}]
 rect metal3 [expr {$pin_x - 0.2}] [expr {$edge_s + 0.2}] [expr {$pin_x + 0.2}] $gb_y
@@ -138,15 +138,15 @@ rect metal1 -2.3 [expr {$head_b - 0.1}] 2.3 $src_s
 # The two halves of sa carry equal currents, so one thin line is enough to make
 # them one net.
 foreach x [list -$xa $xa] {
-    stack metal1 metal4 [expr {$x - 0.2}] [expr {$src_s - 0.2}] [expr {$x + 0.2}] [expr {$src_s + 0.2}]
+    via_stack metal1 metal4 [expr {$x - 0.2}] [expr {$src_s - 0.2}] [expr {$x + 0.2}] [expr {$src_s + 0.2}]
 }
 rect metal4 -$xa [expr {$src_s - 0.2}] $xa [expr {$src_s + 0.2}]
 net sa metal1 [expr {-$xa - 0.5}] $src_s [expr {-$xa + 0.5}] $src_n
 net sb metal1 -0.5 $src_s 0.5 $src_n
 
 # RF ground
-# Each rppd's south head joins the ring in metal1: RSA1 and RSA2 sideways, RSB
-# down to the south side. Via arrays on every level cover those joins up to
+# Each rppd's south head joins the ring in metal1, RSA1 and RSA2 sideways and
+# RSB down to the south side. Via arrays on every level cover those joins up to
 # TopMetal1, with Via1 kept clear of the heads' own via rows, and TopMetal1
 # carries them out to the sides of the ring. There a stack of every metal up to
 # TopMetal1, 2.6 um wide, climbs to the vss pins on the north edge. Under RSB
@@ -179,7 +179,7 @@ proc plate {x1 y1 x2 y2 top levels} {
 foreach side {-1 1} {
     lassign [span $side $strap_in $strap_out] x1 x2
     rect metal1 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
-    stack metal1 metal6 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
+    via_stack metal1 metal6 $x1 $edge_s $x2 [expr {$ring_n + $ring_w}]
 
     lassign [span $side 3.03 $plate_in] x1 x2
     plate $x1 $link_a $x2 $south_a $via_a {via2 via3 via4}
@@ -212,7 +212,7 @@ foreach x [list -$xa -$xb $xb $xa] {
         set xs [expr {$x + $stripe}]
         rect metal1 [expr {$xs - 0.13}] 0.9 [expr {$xs + 0.13}] [expr {$pad_s + 0.1}]
     }
-    stack metal1 metal5 [expr {$x - $pad_w}] $pad_s [expr {$x + $pad_w}] $pad_n
+    via_stack metal1 metal5 [expr {$x - $pad_w}] $pad_s [expr {$x + $pad_w}] $pad_n
 }
 
 # db: both B pads in one metal5 plate, TopVia1 over it, then TopMetal1 north
