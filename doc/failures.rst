@@ -112,3 +112,46 @@ Every row that needed more than one try is recorded here with the change, the fi
      - ``make taps`` on the extracted term and gatenet at all five corners (2026-12-23). It proposes 51 6 5 5 4 5 4 5 4 5 5 5 5 6 5, within one unit of attempt 2 at every tap. Attempt 2 was kept, because every step row is met with it on the extracted core.
      - rise_max_db -0.167 dB (slow_cold), fall_min_db 0.845 dB (tt), extracted
      - ``make taps``, then the sign-off run in the README
+
+Drain via arrays over the drain row
+-----------------------------------
+
+The first drawing with via arrays had 6 x 3 cuts on every level of each half, a Metal5 join of the A halves and TopMetal1 pins. It measured 19.32 fF on da and 18.54 fF on db at tt, and 19.61 fF on da at slow_hot (``signoff run signoff/term.toml``, extracted), over the 18 fF of row drain_cutoff. Magic's extraction rules count the fringe of every metal along the edge of each pad, so a stack from Metal1 to Metal5 costs about 0.16 fF for each micrometre of pad edge, and the generator's Metal2 over the source stripes added 0.4 fF beside the drain stripes. The halves are now drawn without the generator's vias and gate contacts. A poly bar joins each half's gates, and the source stripes run over it in Metal1. The stacks have 4 x 3 cuts, and the A and B halves are 1.5 um apart. da is 17.83 fF at slow_hot in the same run. The drains then carry about 4.4 ohm, against a budget of 3 ohm, and the layout document (RF access of the drawn core) gives the trade.
+
+Source join through single cuts
+-------------------------------
+
+The first drawing joined the source bars of the two A halves on Metal3 with one Via2 cut at each end, so MA's east half reached RSA through two cuts in series, about 42 ohm at the high corner. With about 82 ohm of channel in each half at tt, that put about 8 ohm more in series with termination A than with termination B, and the capacitance-only extraction does not show it. It was found by reading the drawing. RSA is now drawn as two parallel halves, one under each A half, and each A half reaches its own half straight down in Metal1.
+
+Via arrays that touch
+---------------------
+
+Ground plates drawn as boxes that overlapped the strap merged into one Magic contact on each level, which Magic filled at 0.22 um, and the kit's deck reported V1.b1 to V4.b1 (0.29 um in arrays of more than three rows and columns) and V1.b where two arrays met (``signoff run signoff/term.toml``, drc). Each plate's arrays now stop 0.3 um short of the strap's and only their metals meet. In the same way the stack pads of 1.52 um held three columns of cuts, not four, because four need 1.53 um inside the metal. This was found by counting the cuts in the GDS, and the pads are now 1.54 um.
+
+.. list-table:: Drain in cutoff, da at slow_hot (drain_cutoff, at most 18 fF), and da's series resistance at the high corner, estimated as in the layout document
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+     - Run
+   * - 1
+     - 6 x 3 stacks on every half, 0.6 um Metal5 join, TopVia1 and TopMetal1 pins 11 um apart
+     - 19.61 fF (extracted), about 3.3 ohm
+     - ``signoff run signoff/term.toml``
+   * - 2
+     - halves without generator vias or gate contacts, poly gate bars, sources in Metal1, RSA in two halves, RSB in a second row, ground straps; stacks of 3 x 3 cuts, from the pad rounding
+     - 17.72 fF (extracted), about 5.7 ohm
+     - ``signoff run signoff/term.toml``
+   * - 3
+     - TopVia1 of 9 cuts on da and 8 on db, straps moved out to 11.4 um
+     - 17.82 fF, da and db 0.35 fF apart (extracted), about 5.5 ohm
+     - ``signoff run signoff/term.toml``
+   * - 4
+     - db back to 6 TopVia1 cuts, so that da and db stay within 0.3 ohm, and pads of 1.54 um with 4 x 3 cuts
+     - 17.82 fF (extracted), da 4.38 ohm, db 4.23 ohm
+     - ``signoff run signoff/term.toml``, cuts counted in the GDS
+   * - 5
+     - RSB one row lower, ground plates with arrays up to TopMetal1
+     - 17.83 fF, da and db 0.42 fF apart (extracted)
+     - ``signoff run signoff/term.toml``
