@@ -1,4 +1,4 @@
-# dac: rhigh string of 120 units over a transmission-gate tree and the bit inverters
+# dac: rhigh string of 120 units over a Gray-coded transmission-gate tree, its bit inverters and xors
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -23,24 +23,41 @@ load dac -silent
 box 0 0 0 0
 
 # floorplan, bottom to top (y in um)
-#   lower gate bus    1.0 to 5.9, b0 b0b .. b3 b3b on metal3
+#   lower gate bus    1.0 to 5.9, g0 g1 g2b g0b g1b b3 g2 b3b on metal3
 #   nMOS row          7.2
 #   vss tap strip     8.05 to 8.55
 #   nwell             9.2 to 12.1, vdd tap strip and the pMOS row at 11.2
-#   upper gate bus    12.6 to 17.5
+#   upper gate bus    12.6 to 17.5, the same nets in the reverse order
 #   tree tracks       18.3 to 20.4, one a level, then the tap landings at 21.2
+#   bit band          19.0 to 21.2, b0 b0b b1 b1b left of column 1, where the tree has no tracks
 #   string            124 units centred on 25.2, between tap rows at 22.2 and 28.2
 set yN 7.2
 set yP 11.2
-set bits {b0 b0b b1 b1b b2 b2b b3 b3b}
+# Slots 2 to 5 carry b1, b2 and their inverses as far as the bit logic needs them,
+# and g1, g2 and theirs from there on to the tree.
+# b3 and b3b swing at every step through the middle of the code, so they sit
+# near the rows, where the level 3 gate risers are short, away from the tree
+# tracks and apart from each other. Their neighbours are lines that are high
+# at codes 7 and 8, which a kick from them at the steps 7 to 8 and 8 to 7
+# leaves where they are.
+set slots {g0 {g1 b1} {g2b b2b} g0b {g1b b1b} b3 {g2 b2} b3b}
+set band {b0 19.0 b0b 19.7 b1 20.4 b1b 21.2}
 set levels {mux1 18.3 mux2 19.0 mux3 19.7 out 20.4}
 set landing 21.2
 set yString 25.2
 set headTop [expr {$yString + 1.53}]
 set headBottom [expr {$yString - 1.53}]
 
-proc lower {net} { return [expr {1.0 + 0.7 * [lsearch $::bits $net]}] }
-proc upper {net} { return [expr {12.6 + 0.7 * [lsearch $::bits $net]}] }
+proc slot {net} {
+    set index 0
+    foreach nets $::slots {
+        if {$net in $nets} { return $index }
+        incr index
+    }
+    error "no gate bus slot for $net"
+}
+proc lower {net} { return [expr {1.0 + 0.7 * [slot $net]}] }
+proc upper {net} { return [expr {12.6 + 0.7 * (7 - [slot $net])}] }
 
 proc track {net} {
     set level [lindex [split $net _] 0]
@@ -94,9 +111,12 @@ foreach c $joints {
 # tree
 # Column p is the in-order place of a tree node: leaf j at p = 2j has its
 # left riser right under its tap drop, and each mux node sits halfway between
-# its neighbours. The root place (p = 15) holds no gate.
+# its neighbours. The root place (p = 15) holds no gate. Column 1 is the
+# exception: it sits next to column 2 and leaves the gap after the bit
+# inverters to the xors.
 # A gate passes the child on its left to the parent on its right.
 proc column {p} {
+    if {$p == 1} { return [expr {[column 2] - 2.5}] }
     if {$p % 2 == 0} { return [expr {[lindex $::joints [expr {$p / 2}]] + 3.455}] }
     return [expr {([column [expr {$p - 1}]] + [column [expr {$p + 1}]]) / 2.0}]
 }
@@ -115,41 +135,44 @@ proc tgate {p child parent ngate pgate} {
     riser $x [expr {$::yP + 0.375}] [upper $pgate]
 }
 
-# level b0
-tgate 0 vss mux1_0 b0b b0
-tgate 2 tap1 mux1_0 b0 b0b
-tgate 4 tap2 mux1_1 b0b b0
-tgate 6 tap3 mux1_1 b0 b0b
-tgate 8 tap4 mux1_2 b0b b0
-tgate 10 tap5 mux1_2 b0 b0b
-tgate 12 tap6 mux1_3 b0b b0
-tgate 14 tap7 mux1_3 b0 b0b
-tgate 16 tap8 mux1_4 b0b b0
-tgate 18 tap9 mux1_4 b0 b0b
-tgate 20 tap10 mux1_5 b0b b0
-tgate 22 tap11 mux1_5 b0 b0b
-tgate 24 tap12 mux1_6 b0b b0
-tgate 26 tap13 mux1_6 b0 b0b
-tgate 28 tap14 mux1_7 b0b b0
-tgate 30 vref mux1_7 b0 b0b
+# The two gates into an odd node are crossed, so an idle subtree holds the
+# tap next to the one selected.
 
-# level b1
-tgate 1 mux1_0 mux2_0 b1b b1
-tgate 5 mux1_1 mux2_0 b1 b1b
-tgate 9 mux1_2 mux2_1 b1b b1
-tgate 13 mux1_3 mux2_1 b1 b1b
-tgate 17 mux1_4 mux2_2 b1b b1
-tgate 21 mux1_5 mux2_2 b1 b1b
-tgate 25 mux1_6 mux2_3 b1b b1
-tgate 29 mux1_7 mux2_3 b1 b1b
+# level 0
+tgate 0 vss mux1_0 g0b g0
+tgate 2 tap1 mux1_0 g0 g0b
+tgate 4 tap2 mux1_1 g0 g0b
+tgate 6 tap3 mux1_1 g0b g0
+tgate 8 tap4 mux1_2 g0b g0
+tgate 10 tap5 mux1_2 g0 g0b
+tgate 12 tap6 mux1_3 g0 g0b
+tgate 14 tap7 mux1_3 g0b g0
+tgate 16 tap8 mux1_4 g0b g0
+tgate 18 tap9 mux1_4 g0 g0b
+tgate 20 tap10 mux1_5 g0 g0b
+tgate 22 tap11 mux1_5 g0b g0
+tgate 24 tap12 mux1_6 g0b g0
+tgate 26 tap13 mux1_6 g0 g0b
+tgate 28 tap14 mux1_7 g0 g0b
+tgate 30 vref mux1_7 g0b g0
 
-# level b2
-tgate 3 mux2_0 mux3_0 b2b b2
-tgate 11 mux2_1 mux3_0 b2 b2b
-tgate 19 mux2_2 mux3_1 b2b b2
-tgate 27 mux2_3 mux3_1 b2 b2b
+# level 1
+tgate 1 mux1_0 mux2_0 g1b g1
+tgate 5 mux1_1 mux2_0 g1 g1b
+tgate 9 mux1_2 mux2_1 g1 g1b
+tgate 13 mux1_3 mux2_1 g1b g1
+tgate 17 mux1_4 mux2_2 g1b g1
+tgate 21 mux1_5 mux2_2 g1 g1b
+tgate 25 mux1_6 mux2_3 g1 g1b
+tgate 29 mux1_7 mux2_3 g1b g1
 
-# level b3
+# level 2
+tgate 3 mux2_0 mux3_0 g2b g2
+tgate 11 mux2_1 mux3_0 g2 g2b
+tgate 19 mux2_2 mux3_1 g2 g2b
+tgate 27 mux2_3 mux3_1 g2b g2
+
+# level 3
 tgate 7 mux3_0 out b3b b3
 tgate 23 mux3_1 out b3 b3b
 
@@ -165,46 +188,125 @@ foreach {net first last} {
 }
 
 # gate buses
-foreach net $bits {
+foreach {net first last} {
+    g0 3.2 124.3  g0b 3.2 124.3  b3 15.5 104.0  b3b 15.5 104.0
+    b1 9.5 26.5  b1b 9.5 26.5  g1 27.0 121.0  g1b 27.0 121.0
+} {
     foreach y [list [lower $net] [upper $net]] {
-        rect metal3 3.2 [expr {$y - 0.15}] 124.3 [expr {$y + 0.15}]
+        rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
     }
 }
+foreach {net first last} {b2 12.5 43.6  b2b 12.5 43.6  g2 44.1 115.0  g2b 44.1 115.0} {
+    set y [lower $net]
+    rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
+}
+foreach {net first last} {b2 12.5 35.4  b2b 12.5 35.4  g2 35.9 115.0  g2b 35.9 115.0} {
+    set y [upper $net]
+    rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
+}
 
-# bit inverters, in the gap left of the first mux column
-# Each bit comes up from its pin on a column of its own, 1.2 um left of the inverter.
-# At w = 0.3 um the generated gate via pad is too close to the drain contact (M1.b),
-# so the gate is contacted on metal1 only and taken to a via1 further out.
-set ninv [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 0.45 nf 1 topc 0 viagate 0 viasrc 0]
-set pinv [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 0.45 nf 1 botc 0 viagate 0 viasrc 0]
-foreach bit {b0 b1 b2 b3} x {8.0 11.0 14.0 17.0} {
+# bit band
+foreach {net first last} {b0 6.5 26.0  b0b 7.25 23.75  b1 9.5 34.75  b1b 10.25 32.55} {
+    set y [dict get $band $net]
+    rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
+}
+
+# bit inverters, in the gap left of column 1
+# Each bit comes up from its pin on a column of its own, 1.2 um left of the
+# inverter, and lands on the buses or the band that its users reach.
+# The gate is contacted on metal1 only and taken across to a via1 on the bit column.
+set ninv [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.6 l 0.45 nf 1 topc 0 viagate 0 viasrc 0]
+set pinv [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.6 l 0.45 nf 1 botc 0 viagate 0 viasrc 0]
+foreach bit {b0 b1 b2 b3} x {8.0 11.0 14.0 17.0} landings {band all buses buses} {
     place $ninv MNI$bit $x $yN
     place $pinv MPI$bit $x $yP
 
-    # output to both buses
-    riser [expr {$x - 0.455}] [expr {[lower ${bit}b] - 0.15}] [upper ${bit}b]
-    via via2 [expr {$x - 0.455}] [lower ${bit}b]
-    # The drain contacts alone are under the metal1 area rule (M1.d).
-    rect metal1 [expr {$x - 0.565}] $yN [expr {$x - 0.265}] [expr {$yN + 0.35}]
-    rect metal1 [expr {$x - 0.565}] [expr {$yP - 0.35}] [expr {$x - 0.265}] $yP
+    # output and bit column
+    set column [expr {$x - 1.2}]
+    foreach {net x1 bottom} [list ${bit}b [expr {$x - 0.455}] [expr {$yN - 0.2}] $bit $column 0.0] {
+        set ys {}
+        if {$landings ne "band"} { lappend ys [lower $net] [upper $net] }
+        if {$landings ne "buses"} { lappend ys [dict get $band $net] }
+        riser $x1 [expr {min($bottom, [lindex $ys 0] - 0.15)}] [lindex $ys end]
+        foreach y [lrange $ys 0 end-1] { via via2 $x1 $y }
+    }
+    pin $bit metal2 [expr {$column - 0.1}] 0.0 [expr {$column + 0.1}] 0.4
 
-    # gates
-    rect metal1 [expr {$x - 0.205}] [expr {$yN - 0.8}] [expr {$x + 0.205}] [expr {$yN - 0.3}]
-    via via1 $x [expr {$yN - 0.65}]
-    riser $x [expr {$yN - 0.5}] [lower $bit]
-    rect metal1 [expr {$x - 0.205}] [expr {$yP + 0.3}] [expr {$x + 0.205}] [expr {$yP + 0.8}]
-    via via1 $x [expr {$yP + 0.65}]
-    riser $x [expr {$yP + 0.5}] [upper $bit]
+    # gates, across to the bit column on metal1
+    rect metal1 [expr {$x - 0.205}] [expr {$yN - 0.9}] [expr {$x + 0.205}] [expr {$yN - 0.345}]
+    rect metal1 [expr {$x - 0.205}] [expr {$yP + 0.345}] [expr {$x + 0.205}] [expr {$yP + 0.9}]
+    foreach y [list [expr {$yN - 0.7}] [expr {$yP + 0.7}]] {
+        rect metal1 [expr {$column - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+        via via1 $column $y
+    }
 
     # sources to the tap strips
     rect metal1 [expr {$x + 0.265}] $yN [expr {$x + 0.565}] 8.3
     rect metal1 [expr {$x + 0.265}] 10.1 [expr {$x + 0.565}] $yP
+}
 
-    # bit column and pin
-    set column [expr {$x - 1.2}]
-    riser $column 0.0 [upper $bit]
-    via via2 $column [lower $bit]
-    pin $bit metal2 [expr {$column - 0.1}] 0.0 [expr {$column + 0.1}] 0.4
+# xors
+# gi is bi while b(i+1) is low and bi inverted while it is high. Each gate
+# passes its data on the left to its output on the right. Data comes down from
+# the band or up from the lower bus. g0 and g1 land on both buses, which join
+# there, and g2 on the upper bus, which two straps take down to the lower.
+# At w = 0.3 um the generated gate via pad is too close to the drain contact
+# (M1.b), so the gate is contacted on metal1 only and taken to a via1 further
+# out, and the source and drain contacts alone are under the metal1 area rule
+# (M1.d), so they are widened.
+set nxor [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 0.45 nf 1 topc 0 viagate 0]
+set pxor [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 0.45 nf 1 botc 0 viagate 0]
+proc xgate {name x data output ngate pgate} {
+    place $::nxor MN$name $x $::yN
+    place $::pxor MP$name $x $::yP
+
+    set left [expr {$x - 0.455}]
+    if {[dict exists $::band $data]} {
+        riser $left [expr {$::yN - 0.2}] [dict get $::band $data]
+    } else {
+        riser $left [expr {$::yP + 0.2}] [lower $data]
+    }
+
+    set right [expr {$x + 0.455}]
+    if {$output in {g2 g2b}} {
+        riser $right [expr {$::yN - 0.2}] [upper $output]
+    } else {
+        riser $right [expr {[lower $output] - 0.15}] [upper $output]
+        via via2 $right [lower $output]
+    }
+
+    foreach side {-0.565 0.265} {
+        set x1 [expr {$x + $side}]
+        rect metal1 $x1 $::yN [expr {$x1 + 0.3}] [expr {$::yN + 0.35}]
+        rect metal1 $x1 [expr {$::yP - 0.35}] [expr {$x1 + 0.3}] $::yP
+    }
+
+    rect metal1 [expr {$x - 0.205}] [expr {$::yN - 0.8}] [expr {$x + 0.205}] [expr {$::yN - 0.3}]
+    via via1 $x [expr {$::yN - 0.65}]
+    riser $x [expr {$::yN - 0.5}] [lower $ngate]
+    rect metal1 [expr {$x - 0.205}] [expr {$::yP + 0.3}] [expr {$x + 0.205}] [expr {$::yP + 0.8}]
+    via via1 $x [expr {$::yP + 0.65}]
+    riser $x [expr {$::yP + 0.5}] [upper $pgate]
+}
+
+xgate G0A 19.5 b0 g0 b1b b1
+xgate G0B 21.7 b0b g0 b1 b1b
+xgate G0C 23.9 b0b g0b b1b b1
+xgate G0D 26.1 b0 g0b b1 b1b
+
+xgate G1A 28.3 b1 g1 b2b b2
+xgate G1B 30.5 b1b g1 b2 b2b
+xgate G1C 32.7 b1b g1b b2b b2
+xgate G1D 34.9 b1 g1b b2 b2b
+
+xgate G2A 37.1 b2 g2 b3b b3
+xgate G2B 39.3 b2b g2 b3 b3b
+xgate G2C 41.5 b2b g2b b3b b3
+xgate G2D 43.7 b2 g2b b3 b3b
+
+foreach net {g2 g2b} x {45.0 45.7} {
+    riser $x [expr {[lower $net] - 0.15}] [upper $net]
+    via via2 $x [lower $net]
 }
 
 # wells and taps of the tree
