@@ -171,7 +171,7 @@ Code-step glitch of the binary tree
 
 The first tree switched b0 at the taps and b3 at its output. Each idle half of the tree then held the tap that the lower bits pick in it, so at code 8 the b3=0 half sat on tap 0. At the step 8 to 7 the output joined that half, and ga fell past code 7 before the string pulled it back. The steps bench measured an excursion of 1.37 steps (54.8 mV) at tt and 2.13 steps (85.1 mV) at fast_cold, against our limit of half a step (``signoff sim signoff/ondalo.toml steps`` at the five corners on the first tree, extracted leaves).
 
-The tree is now addressed in reflected Gray code. Level i is driven by g_i, which is b_i exclusive-or b_(i+1) (g3 is b3), from transmission-gate exclusive-ors beside the bit inverters, and the two gates into every odd node are crossed. On the selected path every gate conducts as before, so each code still gets its own tap, but an idle subtree is mirrored and holds the tap next to the selected one. The steps 7 to 8 and 0 to 15 then change g3 alone, and the half that the output joins already holds the new tap. Two intermediate drawings of the Gray-coded tree still missed at fast_cold (1.70 and 0.55 steps), and their drawings were not kept. In the final one b3 and b3b run on the gate buses next to the device rows, away from the tree tracks, between lines that are high at codes 7 and 8. It gives at most 0.054 steps (fast_hot), and the slowest full-scale step settles in 3.08 us (slow_cold), same command on the final drawing.
+The tree is now addressed in reflected Gray code. Level i is driven by g_i, which is b_i exclusive-or b_(i+1) (g3 is b3), from transmission-gate exclusive-ors beside the bit inverters, and the two gates into every odd node are crossed. On the selected path every gate conducts as before, so each code still gets its own tap, but an idle subtree is mirrored and holds the tap next to the selected one. The steps 7 to 8 and 0 to 15 then change g3 alone, and the half that the output joins already holds the new tap. Two intermediate drawings on the way to it still missed at fast_cold (1.70 and 0.55 steps). They were not kept, so only their figures are given. In the final one b3 and b3b run on the gate buses next to the device rows, away from the tree tracks, between lines that are high at codes 7 and 8. It gives at most 0.054 steps (fast_hot), and the slowest full-scale step settles in 3.08 us (slow_cold), same command on the final drawing.
 
 .. list-table:: Largest step excursion over the five corners (step_excursion, at most 0.5 of the step)
    :header-rows: 1
@@ -185,11 +185,11 @@ The tree is now addressed in reflected Gray code. Level i is driven by g_i, whic
      - 2.13 (fast_cold), 0.68 to 2.13 over the corners
      - ``signoff sim signoff/ondalo.toml steps`` at the five corners, extracted leaves
    * - 1
-     - Gray-coded tree, first drawing
+     - first intermediate drawing
      - 1.70 (fast_cold)
      - same
    * - 2
-     - Gray-coded tree, second drawing
+     - second intermediate drawing
      - 0.55 (fast_cold)
      - same
    * - 3
