@@ -165,6 +165,16 @@ Ground plates drawn as boxes that overlapped the strap merged into one Magic con
      - RSB one row lower, ground plates with arrays up to TopMetal1
      - 17.83 fF, da and db 0.42 fF apart (extracted)
      - ``signoff run signoff/term.toml``
+   * - 6
+     - from attempt 5: the A halves joined on TopMetal1 over a TopVia1 array on each A stack, db on a Metal5 riser under the join and TopVia1 along its run, so da loses the 1.69 ohm Metal5 join
+     - 18.79 fF, da and db 0.68 fF apart (extracted), da about 3.9 ohm; fails drain_cutoff and drain_match, not kept
+     - ``signoff run signoff/term.toml``
+   * - 7
+     - attempt 6 with a Via1 to Via4 strip of four cuts on every drain stripe, over the fingers, so that each level of a half has 20 cuts
+     - 20.04 fF, da and db 0.88 fF apart (extracted), da about 2.6 ohm; fails drain_cutoff and drain_match, not kept
+     - ``signoff run signoff/term.toml``
+
+Attempt 5 is the drawing in use. The drains stay over their 3 ohm budget, and the item is open in signoff/pending. Every added cut brings pad edge or strip edge with it, and at 18 fF of drain the drawing has no room left. A way out would be a smaller device junction, which changes the termination itself.
 
 Code-step glitch of the binary tree
 -----------------------------------
