@@ -28,11 +28,6 @@ xterm da db ga gb 0 term
 xla da 0 ind_drain
 xlb db 0 ind_drain
 
-* Without a shunt the operating points of codes 1 and 8 fail gmin stepping and
-* fall back to a transient of 20 to 50 s each (tt). 1 Tohm on every node moves a
-* level by under 1 uV.
-.option rshunt=1e12
-
 * Each code's level is the gate's operating point at that code. The post
 * script takes the old and new levels and the neighbours' spacing from them.
 .control

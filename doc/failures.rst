@@ -207,7 +207,7 @@ The tree is now addressed in reflected Gray code. Level i is driven by g_i, whic
      - 0.054 (fast_hot), 0.003 to 0.054 over the corners
      - same
 
-Operating points of the steps bench
------------------------------------
+Operating points with the Gray-coded tree
+-----------------------------------------
 
-With the Gray-coded tree, the operating points of codes 1 and 8 in the steps bench failed gmin stepping and fell back to a transient, 47 s and 22 s at tt, which made the bench take 124 s a corner (``time signoff sim signoff/ondalo.toml steps --corner tt``). ngspice reported a singular matrix at nodes of the string. A 1 Tohm shunt on every node (``.option rshunt=1e12`` in the steps deck alone) lets each operating point converge directly. It moves the code 1 level by 0.2 uV, and the bench now takes 16 s a corner.
+With the Gray-coded tree, the operating points of some codes failed gmin stepping, with ngspice reporting a singular matrix at nodes of the string, and fell back to a transient of 20 to 50 s each. The steps bench took 124 s a corner instead of 16 s (codes 1 and 8, ``time signoff sim signoff/ondalo.toml steps --corner tt``), the term bench of the core 374 s for three corners, and the sign-off run of the element passed 30 minutes before its model bench had finished (``make check``, stopped). A 1 Tohm shunt on every node (``rshunt=1e12`` in the spice options of signoff/ondalo.toml and signoff/ondalo_core.toml) lets each operating point converge directly. It moves the code 1 level of the steps bench by 0.2 uV and code 15 of the term bench by 0.1 mohm at tt, and the term bench of the element now takes 18 s at tt instead of 55 s.
