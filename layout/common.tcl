@@ -42,8 +42,10 @@ proc centre {cell name x y} {
 # rows 0.29 um apart, because the kit wants 0.29 um between cuts once an array has
 # more than three rows and columns. TopMetal1 must enclose TopVia1 by 0.42 um, so
 # those cuts are inset by 0.32 um and only TopMetal1 is painted. The metal5 under
-# them is the caller's.
-proc vias {type x1 y1 x2 y2} {
+# them is the caller's. A side inset of 0.005 um keeps the 0.05 um endcap to the
+# north and south only, which is all the kit asks, and fits a column more into a
+# narrow pad.
+proc vias {type x1 y1 x2 y2 {side 0.05}} {
     set metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
         via4 {metal4 metal5} via5 metal6 via6 {metal6 metal7}}
     set inset {via1 0.05 via2 0.05 via3 0.05 via4 0.05 via5 0.32 via6 0.0}
@@ -51,8 +53,9 @@ proc vias {type x1 y1 x2 y2} {
         rect $metal $x1 $y1 $x2 $y2
     }
     set gap [dict get $inset $type]
-    set left [expr {$x1 + $gap}]
-    set right [expr {$x2 - $gap}]
+    set across [expr {$type in {via5 via6} ? $gap : $side}]
+    set left [expr {$x1 + $across}]
+    set right [expr {$x2 - $across}]
     set bottom [expr {$y1 + $gap}]
     set top [expr {$y2 - $gap}]
     if {$type in {via5 via6}} {
@@ -67,10 +70,10 @@ proc vias {type x1 y1 x2 y2} {
 }
 
 # a stack of via arrays from one metal to another over the same box
-proc via_stack {from to x1 y1 x2 y2} {
+proc via_stack {from to x1 y1 x2 y2 {side 0.05}} {
     set levels {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
     set vialist {via1 via2 via3 via4 via5 via6}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
-        vias [lindex $vialist $i] $x1 $y1 $x2 $y2
+        vias [lindex $vialist $i] $x1 $y1 $x2 $y2 $side
     }
 }

@@ -202,39 +202,51 @@ rect metal6 -3.03 $edge_s 3.03 $south_b
 rect via5 -$plate_in [expr {$edge_s + 0.32}] $plate_in [expr {$south_b - 0.32}]
 
 # drains
-# Each half's two drain stripes climb into a pad 0.67 um north of the source
-# stripes, and a stack of 4 x 3 via arrays takes the pad to metal5.
+# The A pads sit 0.67 um north of the source stripes, with five columns of cuts
+# that grow outwards, away from B. The B pads sit higher, at 3.58 um, and each B
+# half reaches its pad through a Metal1 bar, so that the Metal5 join of the A
+# halves can run at pad height over those bars. That is the one crossing of the
+# two drains, and it keeps 1.08 um between the join and the B stacks, because
+# Metal5 beside Metal5 costs more capacitance than the crossing itself.
+# The pads have a side inset of 0.005 um, so that five columns fit in 1.85 um.
 set pad_s 1.6
 set pad_n 2.72
-set pad_w 0.77
+set pad_w 0.72
+set pad_grow 1.13
+set inset 0.005
+set b_s 3.58
+set b_n [expr {$b_s + 1.12}]
+set bar_s 1.25
 foreach x [list -$xa -$xb $xb $xa] {
     foreach stripe {-0.51 0.51} {
         set xs [expr {$x + $stripe}]
         rect metal1 [expr {$xs - 0.13}] 0.9 [expr {$xs + 0.13}] [expr {$pad_s + 0.1}]
     }
-    via_stack metal1 metal5 [expr {$x - $pad_w}] $pad_s [expr {$x + $pad_w}] $pad_n
 }
-
-# db: both B pads in one metal5 plate, TopVia1 over it, then TopMetal1 north
-# over the da join, the one crossing, and east to its pin
-set db_n 3.06
-rect metal5 [expr {-$xb - $pad_w}] $pad_s [expr {$xb + $pad_w}] $db_n
-vias via5 -1.6 [expr {$pad_s - 0.32}] 1.6 [expr {$db_n + 0.32}]
-set join_s 4.26
-set join_n 4.86
+foreach dir {-1 1} {
+    lassign [span $dir [expr {$xa - $pad_w}] [expr {$xa + $pad_grow}]] x1 x2
+    via_stack metal1 metal5 $x1 $pad_s $x2 $pad_n $inset
+    lassign [span $dir [expr {$xb - 0.64}] [expr {$xb + 0.64}]] x1 x2
+    rect metal1 $x1 $bar_s $x2 [expr {$b_s + 0.1}]
+    lassign [span $dir [expr {$xb - $pad_grow}] [expr {$xb + $pad_w}]] x1 x2
+    via_stack metal1 metal5 $x1 $b_s $x2 $b_n $inset
+}
 set run_s 5.36
 set top [expr {$run_s + 1.64}]
-rect metal6 -0.82 $db_n 0.82 $top
-rect metal6 -0.82 $run_s [expr {$xa + 1.05}] $top
 
-# da: a metal5 join from A1 to A2 north of the B plate, with TopVia1 where it
-# turns up at A1
-rect metal5 [expr {-$xa - 0.3}] $join_s [expr {$xa + 0.3}] $join_n
-foreach x [list -$xa $xa] {
-    rect metal5 [expr {$x - 0.3}] $pad_n [expr {$x + 0.3}] $join_s
-}
-rect metal5 [expr {-$xa - 1.15}] $join_s [expr {-$xa + 1.15}] [expr {$top - 0.32}]
-vias via5 [expr {-$xa - 1.47}] [expr {$join_s - 0.32}] [expr {-$xa + 1.47}] $top
+# da: Metal5 join at pad height, TopVia1 over A1 to the pin
+set join_n [expr {$pad_s + 0.9}]
+set tv_s 3.1
+rect metal5 -$xa $pad_s $xa $join_n
+rect metal5 [expr {-$xa - $pad_w}] $pad_n [expr {-$xa + $pad_w}] $tv_s
+rect metal5 [expr {-$xa - 1.15}] $tv_s [expr {-$xa + 1.15}] [expr {$top - 0.32}]
+vias via5 [expr {-$xa - 1.47}] [expr {$tv_s - 0.32}] [expr {-$xa + 1.47}] $top
+
+# db: both B pads in one Metal5 plate, TopVia1 over it, TopMetal1 east to the pin
+set tv_w 2.02
+rect metal5 [expr {-$xb - $pad_w}] $b_s [expr {$xb + $pad_w}] [expr {$run_s - 0.32}]
+vias via5 -$tv_w [expr {$b_s - 0.32}] $tv_w $run_s
+rect metal6 [expr {$tv_w - 1.64}] $run_s [expr {$xa + 1.05}] $top
 
 pin da metal6 [expr {-$xa - 1.05}] [expr {$top - 1.64}] [expr {-$xa + 1.05}] $top
 pin db metal6 [expr {$xa - 1.05}] [expr {$top - 1.64}] [expr {$xa + 1.05}] $top
