@@ -7,7 +7,7 @@ E {}
 T {Termination pair} -160 -260 0 0 0.4 0.4 {}
 T {Bare channel at code 15 (term bench): 36.8 ohm at fast_cold, 41.3 at tt, 50.4 at slow_hot.
 That is a 1.37x spread, not 2.5x, so the source rppd mainly keeps fast_cold above 55 ohm
-and adds its positive tempco. Drawn drain in cutoff, device and wiring: 17.8 fF at slow_hot, within 18 fF.} -160 -220 0 0 0.2 0.2 {}
+and adds its positive tempco. Drawn drain in cutoff, device and wiring: 17.9 fF at slow_hot, within 18 fF.} -160 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=da}
 C {iopin.sym} -300 -80 0 0 {name=p2 lab=db}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=ga}

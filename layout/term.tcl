@@ -202,13 +202,11 @@ rect metal6 -3.03 $edge_s 3.03 $south_b
 rect via5 -$plate_in [expr {$edge_s + 0.32}] $plate_in [expr {$south_b - 0.32}]
 
 # drains
-# The A pads sit 0.67 um north of the source stripes, with five columns of cuts
-# that grow outwards, away from B. The B pads sit higher, at 3.58 um, and each B
-# half reaches its pad through a Metal1 bar, so that the Metal5 join of the A
-# halves can run at pad height over those bars. That is the one crossing of the
-# two drains, and it keeps 1.08 um between the join and the B stacks, because
-# Metal5 beside Metal5 costs more capacitance than the crossing itself.
-# The pads have a side inset of 0.005 um, so that five columns fit in 1.85 um.
+# The B pads sit higher than the A pads, and each B half reaches its pad through a
+# Metal1 bar, so that the Metal5 join of the A halves runs at pad height over the
+# bars, 1.08 um clear of the B stacks. Metal5 beside Metal5 would cost more drain
+# capacitance than that crossing. A side inset of 0.005 um fits five columns of
+# cuts into 1.85 um, and the A pads grow outwards, away from B.
 set pad_s 1.6
 set pad_n 2.72
 set pad_w 0.72
@@ -234,7 +232,7 @@ foreach dir {-1 1} {
 set run_s 5.36
 set top [expr {$run_s + 1.64}]
 
-# da: Metal5 join at pad height, TopVia1 over A1 to the pin
+# da: join at pad height, TopVia1 over A1 to its pin
 set join_n [expr {$pad_s + 0.9}]
 set tv_s 3.1
 rect metal5 -$xa $pad_s $xa $join_n
@@ -242,7 +240,7 @@ rect metal5 [expr {-$xa - $pad_w}] $pad_n [expr {-$xa + $pad_w}] $tv_s
 rect metal5 [expr {-$xa - 1.15}] $tv_s [expr {-$xa + 1.15}] [expr {$top - 0.32}]
 vias via5 [expr {-$xa - 1.47}] [expr {$tv_s - 0.32}] [expr {-$xa + 1.47}] $top
 
-# db: both B pads in one Metal5 plate, TopVia1 over it, TopMetal1 east to the pin
+# db: one Metal5 plate over both B pads, TopVia1, TopMetal1 east to its pin
 set tv_w 2.02
 rect metal5 [expr {-$xb - $pad_w}] $b_s [expr {$xb + $pad_w}] [expr {$run_s - 0.32}]
 vias via5 -$tv_w [expr {$b_s - 0.32}] $tv_w $run_s

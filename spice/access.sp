@@ -9,7 +9,7 @@
 * the RF ground they return to, and the core's own pins are core_da, core_db and
 * core_vss. Both terminations return through r_return and l_return, so the return
 * couples them.
-.subckt access da db gnd core_da core_db core_vss r_da=4.38 r_db=4.23 r_return=0.53 l_return=5.9p
+.subckt access da db gnd core_da core_db core_vss r_da=3.36 r_db=3.40 r_return=0.53 l_return=5.9p
 r_drain_a da core_da {r_da}
 r_drain_b db core_db {r_db}
 r_return core_vss return {r_return}
