@@ -6,7 +6,7 @@ Each failure met while building the element is kept here with its cause and fix.
 Drain inductor sized for a guessed capacitance
 ----------------------------------------------
 
-The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor became 210 pH (all schematic). On the extracted core the term bench measures 12.7 fF on da and 11.8 fF on db at tt (``signoff run signoff/ondalo_core.toml``), below the estimate, because the gates float behind their 40 kohm resistors at 90 GHz and the drawn drains run on narrow Metal5. The inductor is now 255 pH, for the mean of 12.3 fF. The term bench prints the drain capacitance at code 0 (c_drain_ff), so a change of device or wiring shows at once.
+The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor became 210 pH (all schematic). On the extracted core the term bench measures 12.7 fF on da and 11.8 fF on db at tt (``signoff run signoff/ondalo_core.toml``), below the estimate, because the gates float behind their 40 kohm resistors at 90 GHz and the drawn drains run on narrow Metal5. The inductor became 255 pH, for the mean of 12.3 fF, and it follows the drawn drains since (205 pH today, layout document, Drain capacitance). The term bench prints the drain capacitance at code 0 (c_drain_ff), so a change of device or wiring shows at once.
 
 Bench file names lost their code
 --------------------------------
@@ -173,8 +173,12 @@ Ground plates drawn as boxes that overlapped the strap merged into one Magic con
      - attempt 6 with a Via1 to Via4 strip of four cuts on every drain stripe, over the fingers, so that each level of a half has 20 cuts
      - 20.04 fF, da and db 0.88 fF apart (extracted), da about 2.6 ohm; fails drain_cutoff and drain_match, not kept
      - ``signoff run signoff/term.toml``
+   * - 8
+     - from attempt 5: the B stacks raised to 3.58 um over a Metal1 bar from each B half, so that the A halves join on Metal5, 0.9 um wide, at pad height over those bars, 1.08 um below the B stacks. Every half has 5 x 3 cuts a level with a side inset of 0.005 um, and TopVia1 has 12 cuts on da and 8 on db
+     - 17.91 fF, da and db 0.09 fF apart (extracted), da 3.36 ohm and db 3.40 ohm, every row of the configuration met
+     - ``signoff run signoff/term.toml``, cuts counted in the GDS
 
-Attempt 5 is the drawing in use. The drains stay over their 3 ohm budget, and the item is open in signoff/pending. Every added cut brings pad edge or strip edge with it, and at 18 fF of drain the drawing has no room left. A way out would be a smaller device junction, which changes the termination itself.
+Attempt 8 is the drawing in use. The drains stay over their 3 ohm budget, by 0.36 and 0.40 ohm, and the item is open in signoff/pending. Every added cut brings pad edge or strip edge with it. Six columns of cuts on every half of attempt 8 would bring da to 2.91 ohm and db to 2.96 ohm, but da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extraction of the same script with wider pads, with the device part of the signoff run). A way out would be a smaller device junction, which changes the termination itself.
 
 Code-step glitch of the binary tree
 -----------------------------------

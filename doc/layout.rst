@@ -34,16 +34,18 @@ Pin pitch
 
 da and db are 11.02 um apart, centre to centre, and each ground pin is 7.19 um from its drain pin. We assume a coupler folded so that ports II and III arrive on the same edge as the inner lines of its two legs, 11 um apart, with the legs opening away from the core so that they run side by side for only a few micrometres. Each inductor is then a TopMetal2 loop that starts on its drain pin and closes on the ground pin outside it, da's to the west and db's to the east, so the two loops face away from each other and from the coupler. The coupler and the inductors must honour these pin positions, and a line that steps between TopMetal1 and TopMetal2 does so with its own TopVia2 array outside the core.
 
-The pitch is the one that the pair sets by itself. MA's halves sit 11.02 um apart, so da's pin stands over the west A half, and db, which starts between the B halves, runs east on TopMetal1 to a pin over the east A half. That run is about as long as da's join from one A half to the other, so the two drains see the same amount of wiring. Any wider pitch adds TopMetal1 route to each drain, about 0.09 fF for each micrometre in the kit's extraction rules, and the drain in cutoff is only 0.17 fF under its 18 fF bound at slow_hot.
+The pitch is the one that the pair sets by itself. MA's halves sit 11.02 um apart, so da's pin stands over the west A half, and db, which starts between the B halves, runs east on TopMetal1 to a pin over the east A half. That run is about half as long as da's join from one A half to the other, and the two drains end up within 0.1 fF of each other. Any wider pitch adds TopMetal1 route to each drain, about 0.09 fF for each micrometre in the kit's extraction rules, and the drain in cutoff is only 0.09 fF under its 18 fF bound at slow_hot.
 
 The pins are TopMetal1 rather than TopMetal2 because TopVia2 needs a 1.9 um pad of TopMetal1 and of TopMetal2 for every 0.9 um cut. By the kit's extraction rules a four-cut TopVia2 array on each drain would add about 1 fF of drain capacitance, and it would still add 0.55 ohm at the high corner.
 
 Drains
 ------
 
-Each half's two drain stripes climb into a Metal1 pad that starts 0.67 um north of the source stripes, and a stack of via arrays takes the pad to Metal5. Each level of the stack has 4 x 3 cuts. The kit asks for 0.29 um between the cuts of an array with more than three rows and columns, so arrays of more rows are drawn as strips of three rows, 0.29 um apart (proc vias in ``layout/common.tcl``).
+Each A half's two drain stripes climb into a Metal1 pad that starts 0.67 um north of the source stripes, and a stack of via arrays takes the pad to Metal5. Each level of the stack has 5 x 3 cuts. The B pads sit higher, from 3.58 um, and each B half reaches its pad through a Metal1 bar, 1.28 um wide, that joins its two drain stripes just north of the diffusion. The kit asks for 0.29 um between the cuts of an array with more than three rows and columns, so arrays of more rows are drawn as strips of three rows, 0.29 um apart (proc vias in ``layout/common.tcl``). The drain pads keep the 0.05 um endcap to the north and south only and are inset 0.005 um at the sides, so that five columns fit in 1.85 um. The A pads grow outwards, away from B.
 
-The two B pads share one Metal5 plate, and TopVia1 takes it to TopMetal1. db then runs north on TopMetal1 over da's join, which is the one crossing of the two drains, and east to its pin. The A pads rise on Metal5 to a 0.6 um Metal5 join north of the B plate, and TopVia1 takes the join up to the da pin where it turns north at the west A half. The tables give the resistance at the high corner of the kit's values: 20 ohm a cut for Via1 to Via4, 4.0 ohm for TopVia1, 135 mohm a square for Metal1, 103 mohm for Metal2 to Metal5, and 21 mohm for TopMetal1 (the high-corner value of the kit's Magic extraction rules, ``libs.tech/magic/ihp-sg13g2-extract.tech``). The cuts were counted in the GDS that ``make layout`` writes.
+The A halves are joined on Metal5, 0.9 um wide, at the height of the A pads. The join runs over the B bars, which is the one crossing of the two drains, and keeps 1.08 um from the B stacks above it. That distance matters more than the crossing, because Metal5 beside Metal5 couples strongly in the kit's extraction rules. With the B stacks 0.5 um from the join instead of 0.8 um, each drain gained about 0.2 fF (Magic extractions of two intermediate drawings). TopVia1 takes the west A pad up to the da pin. The two B pads share one Metal5 plate, and TopVia1 takes it to TopMetal1, which runs east to the db pin. db thus needs no crossing above its stacks.
+
+The tables give the resistance at the high corner of the kit's values: 20 ohm a cut for Via1 to Via4, 4.0 ohm for TopVia1, 135 mohm a square for Metal1, 103 mohm for Metal2 to Metal5, and 21 mohm for TopMetal1 (the high-corner value of the kit's Magic extraction rules, ``libs.tech/magic/ihp-sg13g2-extract.tech``). The cuts were counted in the GDS that ``make layout`` writes.
 
 .. list-table:: da, from the drain stripes to the pin
    :header-rows: 1
@@ -55,32 +57,32 @@ The two B pads share one Metal5 plate, and TopVia1 takes it to TopMetal1. db the
      - 2.58 squares each
      - 0.17
    * - Via1 to Via4, each
-     - 12 cuts
-     - 1.67
-   * - Metal5 riser, 0.6 um by 1.54 um
-     - 2.57 squares
-     - 0.26
+     - 15 cuts
+     - 1.33
    * - One A half, west (A1)
      -
-     - 7.10
-   * - Metal5 join from the east half (A2) to the TopVia1 array, 0.6 um by 9.87 um
-     - 16.45 squares
-     - 1.69
+     - 5.50
+   * - Metal5 join from the east half (A2) to A1, 0.9 um by 9.58 um
+     - 10.64 squares
+     - 1.10
    * - One A half, east (A2), with the join
      -
-     - 8.80
+     - 6.60
    * - Both halves in parallel
      -
-     - 3.93
+     - 3.00
+   * - Metal5 riser from A1 to the TopVia1 array, 1.44 um by 0.38 um
+     - 0.26 square
+     - 0.03
    * - TopVia1
-     - 9 cuts
-     - 0.44
+     - 12 cuts
+     - 0.33
    * - TopMetal1 pin, over its own TopVia1 array
      - 0
      - 0
    * - da
      -
-     - 4.38
+     - 3.36
 
 .. list-table:: db, from the drain stripes to the pin
    :header-rows: 1
@@ -88,32 +90,35 @@ The two B pads share one Metal5 plate, and TopVia1 takes it to TopMetal1. db the
    * - Level
      - Cuts or squares
      - ohm
-   * - Metal1, two drain stripes in parallel
-     - 2.58 squares each
-     - 0.17
+   * - Metal1, two drain stripes in parallel, each 0.26 um by 0.32 um
+     - 1.23 squares each
+     - 0.08
+   * - Metal1 bar to the pad, 1.28 um by 2.33 um
+     - 1.82 squares
+     - 0.25
    * - Via1 to Via4, each
-     - 12 cuts
-     - 1.67
+     - 15 cuts
+     - 1.33
    * - One B half
      -
-     - 6.84
+     - 5.66
    * - Both halves in parallel
      -
-     - 3.42
+     - 2.83
    * - Metal5 plate from each pad to the TopVia1 array, in parallel
      - about 0.5 square each
      - 0.03
    * - TopVia1
-     - 6 cuts
-     - 0.67
-   * - TopMetal1, 1.64 um wide, north over the join and east to the pin
-     - 5.73 squares
-     - 0.12
+     - 8 cuts
+     - 0.50
+   * - TopMetal1, 1.64 um wide, east to the pin
+     - 1.68 squares
+     - 0.04
    * - db
      -
-     - 4.23
+     - 3.40
 
-da and db differ by 0.15 ohm. da has more TopVia1 cuts than db because its join adds 1.69 ohm to the east half.
+da and db differ by 0.04 ohm. The halves are taken in parallel, which holds while their two paths are close. When they differ, each half still carries about half of the current, because its channel is much larger than its wiring, and the mean of the two halves, halved, is the better figure. For da that is 3.03 ohm instead of 3.00, and da is then 3.39 ohm.
 
 RF ground
 ---------
@@ -225,7 +230,7 @@ The return inductance is the partial self-inductance of each strap and plate, as
 The access file
 ---------------
 
-``spice/access.sp`` carries r_da = 4.38 ohm, r_db = 4.23 ohm, r_return = 0.53 ohm and l_return = 5.9 pH at every corner. The element has one return for both terminations, so it takes the larger of the two rppd returns (RSA's) and the larger return inductance (termination B's). Each termination then sees at least its own return, and every RF row sees the access at least as large as the drawing gives.
+``spice/access.sp`` carries r_da = 3.36 ohm, r_db = 3.40 ohm, r_return = 0.53 ohm and l_return = 5.9 pH at every corner. The element has one return for both terminations, so it takes the larger of the two rppd returns (RSA's) and the larger return inductance (termination B's). Each termination then sees at least its own return, and every RF row sees the access at least as large as the drawing gives.
 
 .. list-table:: Estimates against their budgets
    :header-rows: 1
@@ -235,7 +240,7 @@ The access file
      - Estimate
    * - Drain series resistance
      - 3 ohm
-     - 4.38 ohm (da), 4.23 ohm (db)
+     - 3.36 ohm (da), 3.40 ohm (db)
    * - Return resistance of each rppd
      - 1 ohm
      - 0.53 ohm (RSA), 0.52 ohm (RSB)
@@ -243,7 +248,7 @@ The access file
      - 10 pH
      - 3.5 pH (A), 5.9 pH (B)
 
-The drains miss their budget. The capacitance of each drain stack grows with the edge of its pads, about 0.16 fF for each micrometre of edge over the five metals in the kit's extraction rules, while the cuts grow only with the area. The devices, their fingers and the Metal1 pads already hold 14.7 fF of da at slow_hot, and the stacks, the Metal5 join, the crossing and the TopMetal1 pin take 3.1 fF more, which leaves 0.17 fF to the 18 fF bound. Stacks of 6 x 3 cuts would bring da to about 3.2 ohm and its capacitance to 18.5 fF at slow_hot. Both capacitances are Magic extractions of the same cell, one with the wiring above the Metal1 pads left out and one with wider pads. The code 15 stretch row, which needs about half the budgets, is missed at -15.1 dB at tt, while every locked row holds (next but one section).
+The drains still miss their budget, by 0.36 and 0.40 ohm. Every cut that is added brings pad edge with it, and Magic's extraction rules count the fringe of every metal along that edge, about 0.16 fF for each micrometre over the five metals, while the cuts grow only with the area. The devices, their drain stripes and the Metal1 pads hold 14.8 fF of da at slow_hot, and the stacks, the join, the TopVia1 array and the pin take 3.1 fF more, which leaves 0.09 fF to the 18 fF bound. Six columns of cuts on every half would bring da to 2.91 ohm and db to 2.96 ohm, but da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extractions of the same script, one with wider pads and one with the wiring above the Metal1 pads left out, with the device part of the signoff run). Cuts on the drain stripes over the fingers cost still more for each ohm (Design failures, the drain attempt table). The code 15 stretch row, which needs about half the budgets, is missed at tt, while every locked row holds (next but one section).
 
 Drain capacitance
 -----------------
@@ -255,20 +260,21 @@ Drain capacitance
      - da (fF)
      - db (fF)
    * - tt
-     - 17.54
-     - 17.12
+     - 17.61
+     - 17.52
    * - slow_hot
-     - 17.83
-     - 17.41
+     - 17.91
+     - 17.81
    * - fast_cold
-     - 17.37
-     - 16.95
+     - 17.45
+     - 17.35
 
-da is 0.42 fF above db at every corner (row drain_match of the same configuration, at most 0.5 fF either way). On the extracted core with the access in place the term bench measures 15.21 fF on da and 14.43 fF on db at code 0 at tt, with the gates behind their 40 kohm resistors, and the drain inductor of 210 pH resonates their mean of 14.82 fF at 90 GHz.
+da is 0.09 fF above db at every corner (row drain_match of the same configuration, at most 0.5 fF either way). On the extracted core with the access in place the term bench measures 15.28 fF on da and 14.93 fF on db at code 0 at tt, with the gates behind their 40 kohm resistors. Their mean of 15.11 fF wants 207 pH at 90 GHz, so the drain inductor is 205 pH.
+
 RF rows with the access in place
 --------------------------------
 
-The element's RF rows were run on the extracted core with the access values above and the 210 pH inductor, at commit "RF access values from the drawn term cell; drain inductor retuned to 210 pH for the extracted drain with the access in place": ``signoff sim signoff/ondalo.toml sparam term --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2``, and the sparam bench at tt with its 20 mismatch samples (``signoff sim signoff/ondalo.toml sparam --corner tt -j 2``). Rows that the specification sets at tt alone are given at tt.
+The element's RF rows were run on the extracted core with the access values above and the 205 pH inductor, at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core": ``signoff sim signoff/ondalo.toml sparam term model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2``. Rows that the specification sets at tt alone are given at tt.
 
 .. list-table:: RF rows, extracted core
    :header-rows: 1
@@ -282,67 +288,81 @@ The element's RF rows were run on the extracted core with the access values abov
      - fast_hot
    * - il_code0 (dB)
      - at most 3
-     - 1.87
-     - 1.91
-     - 1.89
-     - 1.84
+     - 1.83
+     - 1.86
      - 1.85
+     - 1.80
+     - 1.81
    * - s21_code15 (dB)
      - at most -7
-     - -13.84
-     - -12.27
-     - -13.90
-     - -14.79
-     - -13.07
+     - -14.06
+     - -12.43
+     - -14.12
+     - -15.03
+     - -13.26
    * - s21_code15_90_tt (dB)
      - at most -12 at tt (stretch -16)
-     - -15.09
+     - -15.39
      -
      -
      -
      -
    * - rl_min (dB)
      - at least 10
-     - 21.29
-     - 21.32
-     - 21.25
-     - 21.28
-     - 21.37
+     - 21.53
+     - 21.65
+     - 21.49
+     - 21.46
+     - 21.64
    * - rise_max (dB)
      - at most 0.05
-     - -0.702
-     - -0.616
-     - -0.183
-     - -0.720
-     - -0.507
+     - -0.727
+     - -0.634
+     - -0.182
+     - -0.750
+     - -0.526
    * - fall_min_tt (dB)
      - at least 0.2 at tt
-     - 0.688
+     - 0.723
      -
      -
      -
      -
    * - ron_code15 (ohm)
      - at least 50
-     - 64.6
-     - 73.4
-     - 64.6
-     - 59.6
-     - 68.3
+     - 63.8
+     - 72.7
+     - 63.8
+     - 58.8
+     - 67.5
    * - range (dB)
      - at least 9 at tt, 4 elsewhere
-     - 13.49
-     - 11.57
-     - 13.55
-     - 14.68
-     - 12.57
+     - 13.82
+     - 11.81
+     - 13.89
+     - 15.07
+     - 12.86
+   * - model_low (dB)
+     - at most 0.5
+     - 0.0013
+     - 0.0007
+     - 0.0009
+     - 0.0005
+     - 0.0005
+   * - model_high (dB)
+     - at most 1.5
+     - 0.0006
+     - 0.0003
+     - 0.0009
+     - 0.0006
+     - 0.0001
 
-Over the 20 mismatch samples at tt the return loss is at least 21.17 dB (sample 18), the largest rise -0.657 dB (sample 4), code 15 at 90 GHz -14.98 to -15.15 dB and the smallest fall 0.589 dB.
+The code 15 stretch row is missed at -15.39 dB at tt. The sparam bench with its 20 mismatch samples was not run on this drawing. On the drawing before it (4.38 and 4.23 ohm, 210 pH, and the DAC tree before its Gray code) the samples gave a return loss of at least 21.17 dB, a largest rise of -0.657 dB, code 15 at 90 GHz from -14.98 to -15.15 dB and a smallest fall of 0.589 dB at tt.
 
 Sensitivity
 -----------
 
-``make access`` runs the access sweep deck (``signoff sim signoff/ondalo.toml access_sweep --corner tt,slow_hot --out build/access``) on the extracted core and prints code 0 and code 15 \|S21\| at 90 GHz with both drain resistances and the return inductance each taken to one, two, three and four times their estimates. The return resistance stays at its estimate. The tables come from its run at commit "Access sweep: code 0 and code 15 at 90 GHz with the drain resistance and the return inductance up to four times their estimates, run by make access", on the extracted core.
+``make access`` runs the access sweep deck (``signoff sim signoff/ondalo.toml access_sweep --corner tt,slow_hot --out build/access``) on the extracted core and prints code 0 and code 15 \|S21\| at 90 GHz with both drain resistances and the return inductance each taken to one, two, three and four times their estimates. The return resistance stays at its estimate. The tables come from its run at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core", on the extracted core.
 
 .. list-table:: Code 0 \|S21\| at 90 GHz (dB), drain resistance down, return inductance across, tt and slow_hot
    :header-rows: 1
@@ -355,52 +375,52 @@ Sensitivity
      - x4
    * - x1
      - tt
-     - -1.61
-     - -1.66
-     - -1.72
-     - -1.81
+     - -1.57
+     - -1.63
+     - -1.70
+     - -1.79
    * - x1
      - slow_hot
-     - -1.64
-     - -1.70
-     - -1.77
-     - -1.86
+     - -1.60
+     - -1.66
+     - -1.74
+     - -1.84
    * - x2
      - tt
-     - -1.86
+     - -1.78
+     - -1.85
      - -1.93
-     - -2.01
-     - -2.10
+     - -2.03
    * - x2
      - slow_hot
-     - -1.91
+     - -1.82
+     - -1.89
+     - -1.98
+     - -2.10
+   * - x3
+     - tt
      - -1.98
      - -2.06
-     - -2.17
+     - -2.16
+     - -2.27
    * - x3
+     - slow_hot
+     - -2.04
+     - -2.12
+     - -2.22
+     - -2.35
+   * - x4
      - tt
-     - -2.11
      - -2.18
-     - -2.28
-     - -2.39
-   * - x3
+     - -2.27
+     - -2.37
+     - -2.50
+   * - x4
      - slow_hot
-     - -2.17
      - -2.25
-     - -2.35
-     - -2.48
-   * - x4
-     - tt
-     - -2.35
-     - -2.43
-     - -2.54
-     - -2.67
-   * - x4
-     - slow_hot
-     - -2.42
-     - -2.51
-     - -2.63
-     - -2.77
+     - -2.34
+     - -2.45
+     - -2.59
 
 .. list-table:: Code 15 \|S21\| at 90 GHz (dB), drain resistance down, return inductance across, tt and slow_hot
    :header-rows: 1
@@ -413,51 +433,51 @@ Sensitivity
      - x4
    * - x1
      - tt
-     - -15.09
-     - -15.12
-     - -14.88
-     - -14.44
+     - -15.39
+     - -15.43
+     - -15.18
+     - -14.71
    * - x1
      - slow_hot
-     - -13.21
-     - -13.51
-     - -13.65
-     - -13.60
+     - -13.42
+     - -13.75
+     - -13.91
+     - -13.87
    * - x2
      - tt
-     - -13.77
-     - -13.77
-     - -13.59
-     - -13.26
+     - -14.27
+     - -14.28
+     - -14.09
+     - -13.71
    * - x2
      - slow_hot
-     - -12.32
-     - -12.53
-     - -12.62
-     - -12.57
-   * - x3
-     - tt
-     - -12.69
      - -12.68
-     - -12.54
-     - -12.29
+     - -12.94
+     - -13.05
+     - -13.00
+   * - x3
+     - tt
+     - -13.33
+     - -13.33
+     - -13.17
+     - -12.87
    * - x3
      - slow_hot
-     - -11.54
-     - -11.70
-     - -11.75
-     - -11.70
+     - -12.02
+     - -12.22
+     - -12.30
+     - -12.25
    * - x4
      - tt
-     - -11.80
-     - -11.78
-     - -11.67
-     - -11.47
+     - -12.52
+     - -12.52
+     - -12.38
+     - -12.14
    * - x4
      - slow_hot
-     - -10.86
-     - -10.98
-     - -11.01
-     - -10.97
+     - -11.43
+     - -11.58
+     - -11.64
+     - -11.59
 
-The drain resistance is what moves code 15. At tt it stays under the -12 dB bound up to three times its estimate with any return, about 13 ohm, and passes it between three and four times. The return inductance alone costs at most 0.65 dB at tt up to four times its estimate, and at slow_hot a larger return inductance even deepens code 15 a little. Code 0 at 90 GHz loses about 0.25 dB for each step of the drain resistance and stays below 2.8 dB in every case.
+The drain resistance is what moves code 15. At tt it stays under the -12 dB bound up to four times its estimate with any return, about 13.6 ohm, by 0.14 dB in the worst case. The return inductance alone costs at most 0.69 dB at tt up to four times its estimate, and at slow_hot a larger return inductance even deepens code 15 a little. Code 0 at 90 GHz loses about 0.2 dB for each step of the drain resistance and stays below 2.6 dB in every case.
