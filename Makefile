@@ -9,7 +9,7 @@ PYTHON ?= python3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlist layout picture plots codes sim taps test check crossings records mismatch access clean
+.PHONY: all netlist layout picture plots codes sim taps test check crossings records mismatch access access-check clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -111,6 +111,16 @@ access: netlist layout build/python.stamp
 	@for corner in tt slow_hot; do \
 	  echo "$$corner:"; grep '^access ' build/access/spec/access_sweep/$$corner/run.log || exit 1; \
 	done
+
+# Magic's resistance extraction of the drawn term cell beside the values of spice/access.sp,
+# outside CI. Magic writes its flattened copy and every file of its own under build/access-check.
+access-check: build/layout/term.gds build/python.stamp
+	rm -rf build/access-check
+	@mkdir -p build/access-check
+	cd build/access-check && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extresist.tcl < /dev/null > extresist.log 2>&1
+	@test -s build/access-check/term_flat.spice || { tail -20 build/access-check/extresist.log; \
+	  echo "no build/access-check/term_flat.spice: see build/access-check/extresist.log"; exit 1; }
+	$(PYTHON) -m ondalo.access_check build/access-check/term_flat.spice spice/access.sp
 
 clean:
 	rm -rf build

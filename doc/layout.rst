@@ -45,14 +45,20 @@ Each A half's two drain stripes climb into a Metal1 pad that starts 0.67 um nort
 
 The A halves are joined on Metal5, 0.9 um wide, at the height of the A pads. The join runs over the B bars, which is the one crossing of the two drains, and keeps 1.08 um from the B stacks above it. That distance matters more than the crossing, because Metal5 beside Metal5 couples strongly in the kit's extraction rules. With the B stacks 0.5 um from the join instead of 0.8 um, each drain gained about 0.2 fF (Magic extractions of two intermediate drawings). TopVia1 takes the west A pad up to the da pin. The two B pads share one Metal5 plate, and TopVia1 takes it to TopMetal1, which runs east to the db pin. db thus needs no crossing above its stacks.
 
-The tables give the resistance at the high corner of the kit's values: 20 ohm a cut for Via1 to Via4, 4.0 ohm for TopVia1, 135 mohm a square for Metal1, 103 mohm for Metal2 to Metal5, and 21 mohm for TopMetal1 (the high-corner value of the kit's Magic extraction rules, ``libs.tech/magic/ihp-sg13g2-extract.tech``). The cuts were counted in the GDS that ``make layout`` writes.
+The tables give the resistance at the high corner of the kit's values: 22 ohm a diffusion contact, 20 ohm a cut for Via1 to Via4, 4.0 ohm for TopVia1, 135 mohm a square for Metal1, 103 mohm for Metal2 to Metal5, and 21 mohm for TopMetal1 (the high-corner value of the kit's Magic extraction rules, ``libs.tech/magic/ihp-sg13g2-extract.tech``). The cuts were counted in the GDS that ``make layout`` writes, and every stripe of a half has six diffusion contacts. The drain path starts at those contacts, because the sg13_lv model has no drain or source resistance of its own. Each stripe collects its current evenly along the 1.86 um of its contacts, so a third of its Metal1 there is counted.
 
-.. list-table:: da, from the drain stripes to the pin
+.. list-table:: da, from the diffusion contacts to the pin
    :header-rows: 1
 
    * - Level
      - Cuts or squares
      - ohm
+   * - Diffusion contacts, two drain stripes
+     - 12 cuts
+     - 1.83
+   * - Metal1 in the fingers, two stripes in parallel, each 0.26 um by 1.86 um, a third of it
+     - 7.15 squares each
+     - 0.16
    * - Metal1, two drain stripes in parallel, each 0.26 um by 0.67 um
      - 2.58 squares each
      - 0.17
@@ -61,16 +67,16 @@ The tables give the resistance at the high corner of the kit's values: 20 ohm a 
      - 1.33
    * - One A half, west (A1)
      -
-     - 5.50
+     - 7.49
    * - Metal5 join from the east half (A2) to A1, 0.9 um by 9.58 um
      - 10.64 squares
      - 1.10
    * - One A half, east (A2), with the join
      -
-     - 6.60
+     - 8.59
    * - Both halves in parallel
      -
-     - 3.00
+     - 4.00
    * - Metal5 riser from A1 to the TopVia1 array, 1.44 um by 0.38 um
      - 0.26 square
      - 0.03
@@ -82,14 +88,20 @@ The tables give the resistance at the high corner of the kit's values: 20 ohm a 
      - 0
    * - da
      -
-     - 3.36
+     - 4.36
 
-.. list-table:: db, from the drain stripes to the pin
+.. list-table:: db, from the diffusion contacts to the pin
    :header-rows: 1
 
    * - Level
      - Cuts or squares
      - ohm
+   * - Diffusion contacts, two drain stripes
+     - 12 cuts
+     - 1.83
+   * - Metal1 in the fingers, two stripes in parallel, each 0.26 um by 1.86 um, a third of it
+     - 7.15 squares each
+     - 0.16
    * - Metal1, two drain stripes in parallel, each 0.26 um by 0.32 um
      - 1.23 squares each
      - 0.08
@@ -101,10 +113,10 @@ The tables give the resistance at the high corner of the kit's values: 20 ohm a 
      - 1.33
    * - One B half
      -
-     - 5.66
+     - 7.65
    * - Both halves in parallel
      -
-     - 2.83
+     - 3.83
    * - Metal5 plate from each pad to the TopVia1 array, in parallel
      - about 0.5 square each
      - 0.03
@@ -116,9 +128,48 @@ The tables give the resistance at the high corner of the kit's values: 20 ohm a 
      - 0.04
    * - db
      -
-     - 3.40
+     - 4.40
 
-da and db differ by 0.04 ohm. The halves are taken in parallel, which holds while their two paths are close. When they differ, each half still carries about half of the current, because its channel is much larger than its wiring, and the mean of the two halves, halved, is the better figure. For da that is 3.03 ohm instead of 3.00, and da is then 3.39 ohm.
+da and db differ by 0.04 ohm. The contacts and the Metal1 in the fingers take 1.0 ohm of each. The halves are taken in parallel, which holds while their two paths are close. When they differ, each half still carries about half of the current, because its channel is much larger than its wiring, and the mean of the two halves, halved, is the better figure. For da that is 4.02 ohm instead of 4.00, and da is then 4.38 ohm.
+
+Sources
+-------
+
+Each source stripe runs down in Metal1 to a bar under its half. Each A half's bar runs 2.3 um wide onto its own RSA half, and the B halves share one bar, 4.6 um wide, that reaches RSB through the gap between the RSA halves. The device model has no source resistance either, and at the code 15 gate there is no DC drain current, so a resistance in the source adds to the channel just as one in the drain does. The access file therefore adds the source side to r_da and r_db. The poly contacts of the rppd heads are not counted, because the rppd model carries its own end resistance.
+
+.. list-table:: Source side, from the diffusion contacts to the rppd head
+   :header-rows: 1
+
+   * - Level
+     - Cuts or squares
+     - ohm
+   * - Diffusion contacts, three source stripes of one half
+     - 18 cuts
+     - 1.22
+   * - Metal1 in the fingers, three stripes in parallel, each 0.26 um by 1.86 um, a third of it
+     - 7.15 squares each
+     - 0.11
+   * - Metal1, three source stripes in parallel down to the bar, each 0.26 um by 0.77 um
+     - 2.96 squares each
+     - 0.13
+   * - One half, down to its bar
+     -
+     - 1.46
+   * - Bar of one A half onto its RSA half, 2.3 um by 2.87 um
+     - 1.25 squares
+     - 0.17
+   * - Termination A, both halves in parallel
+     -
+     - 0.82
+   * - Both B halves in parallel, down to their bar
+     -
+     - 0.73
+   * - Bar of the B halves onto RSB, 4.6 um by 6.97 um
+     - 1.51 squares
+     - 0.20
+   * - Termination B
+     -
+     - 0.94
 
 RF ground
 ---------
@@ -183,12 +234,12 @@ RSA is drawn as two parallel halves of 5 um, one under each A half, so that each
 
 The tables take the current up through the plate's arrays and then along TopMetal1 alone. The lower metals of each strap carry part of it in parallel, so the figures are on the high side.
 
-The source side has no cut. Each source stripe runs down in Metal1 to its bar, and each bar runs 2.3 um wide onto its rppd's north head. That is about 0.15 ohm for termination A and 0.3 ohm for termination B, which the access file leaves out.
-
 Return inductance
 -----------------
 
-The return inductance is the partial self-inductance of each strap and plate, as rectangular bars (Inductance Calculations, Grover, the formula for a straight bar of rectangular section), less the mutual inductance between each strap and the drain path that it returns, as two parallel filaments. The current is taken in TopMetal1 alone, 2 um thick. The drain path of termination A runs down each A half, 7.19 um from its strap, and each half returns through its own side. Termination B runs down the middle, 12.7 um from both straps, and returns through both, whose mutual inductance adds to the pair.
+The return inductance is the inductance of the loop that each termination's current makes, from its drain pin down through the device and the rppd and back up the straps to the ground pins. Every straight part is a rectangular bar (Inductance Calculations, Grover, the formula for a straight bar of rectangular section), and a part that runs beside another with the opposite current is linked to it by the mutual inductance of two parallel filaments. The straps and plates are taken in TopMetal1 alone, 2 um thick. The forward run from the pin to the rppd is taken at its own width and 0.5 um thick, because it runs mostly in Metal1 to Metal5. A part at right angles to the straps has no mutual inductance with them.
+
+Termination A runs down each A half, 11.93 um from the middle of the da pin to the far head of its RSA half and 7.19 um from its strap, and each half returns through its own side. The east half's current also runs along the Metal5 join. Two half loops L1 and L2 that share the current and are linked by M make (L1 + L2 + 2M)/4. Termination B runs down the middle, 16.03 um from the TopMetal1 run to the far head of RSB and 12.7 um from both straps, and returns through both. Its run carries the whole current and each strap half of it, so the loop is the run, both sides in parallel, less twice the run's mutual with one strap. B reaches its pin along 5.51 um of TopMetal1.
 
 .. list-table:: Return inductance
    :header-rows: 1
@@ -199,38 +250,53 @@ The return inductance is the partial self-inductance of each strap and plate, as
    * - Strap of one A half, self
      - 13.18 um, 2.6 um
      - 6.13
-   * - less its mutual with the A half, 7.19 um away
-     -
-     - -1.74
    * - Plate from the RSA half to the strap, self
      - 7.19 um, 6.26 um
      - 1.89
-   * - One A half
+   * - Run of one A half from the pin to RSA, self
+     - 11.93 um, 2.3 um
+     - 6.43
+   * - less twice the mutual of the run and the strap, 7.19 um apart
      -
-     - 6.27
+     - -3.48
+   * - One A half, west (A1)
+     -
+     - 10.97
+   * - Metal5 join, self
+     - 11.02 um, 0.9 um
+     - 7.24
+   * - One A half, east (A2), with the join
+     -
+     - 18.21
    * - Termination A, both halves with the straps' mutual of 0.67 pH
      -
-     - 3.5
+     - 7.6
    * - Strap from RSB, self
      - 17.08 um, 2.6 um
      - 8.76
-   * - less its mutual with the B path, 12.7 um away
-     -
-     - -1.86
    * - Plate from RSB to the strap, self, in two widths
      - 3.03 um of 2.16 um, 9.67 um of 6.26 um
      - 3.70
-   * - One side
+   * - Both sides in parallel, with the straps' mutual of 1.11 pH
      -
-     - 10.60
-   * - Termination B, both sides with the straps' mutual of 1.11 pH
+     - 6.79
+   * - Run of B from its TopVia1 array to RSB, self
+     - 16.03 um, 4.6 um
+     - 7.72
+   * - less twice its mutual with one strap, 12.7 um apart
      -
-     - 5.9
+     - -3.72
+   * - TopMetal1 from the B plate to the db pin, self
+     - 5.51 um, 1.64 um
+     - 1.93
+   * - Termination B
+     -
+     - 12.7
 
 The access file
 ---------------
 
-``spice/access.sp`` carries r_da = 3.36 ohm, r_db = 3.40 ohm, r_return = 0.53 ohm and l_return = 5.9 pH at every corner. The element has one return for both terminations, so it takes the larger of the two rppd returns (RSA's) and the larger return inductance (termination B's). Each termination then sees at least its own return, and every RF row sees the access at least as large as the drawing gives.
+``spice/access.sp`` carries r_da = 5.18 ohm (4.36 ohm of drain and 0.82 ohm of source), r_db = 5.34 ohm (4.40 and 0.94 ohm), r_return = 0.53 ohm and l_return = 12.7 pH at every corner. The element has one return for both terminations, so it takes the larger of the two rppd returns (RSA's) and the larger loop inductance (termination B's). Each termination then sees at least its own loop. The forward run belongs to one termination, but the access file holds only the shared l_return, so in the element the run also couples the two terminations. That is the safe side for the code 15 resistance under the coupler's quadrature drive, which falls as the shared part grows (section RF rows with the access in place).
 
 .. list-table:: Estimates against their budgets
    :header-rows: 1
@@ -240,15 +306,73 @@ The access file
      - Estimate
    * - Drain series resistance
      - 3 ohm
-     - 3.36 ohm (da), 3.40 ohm (db)
+     - 4.36 ohm (da), 4.40 ohm (db)
+   * - Source side
+     - none of its own
+     - 0.82 ohm (A), 0.94 ohm (B)
    * - Return resistance of each rppd
      - 1 ohm
      - 0.53 ohm (RSA), 0.52 ohm (RSB)
-   * - Return inductance
+   * - Return inductance, the whole loop
      - 10 pH
-     - 3.5 pH (A), 5.9 pH (B)
+     - 7.6 pH (A), 12.7 pH (B)
 
-The drains still miss their budget, by 0.36 and 0.40 ohm. Every cut that is added brings pad edge with it, and Magic's extraction rules count the fringe of every metal along that edge, about 0.16 fF for each micrometre over the five metals, while the cuts grow only with the area. The devices, their drain stripes and the Metal1 pads hold 14.8 fF of da at slow_hot, and the stacks, the join, the TopVia1 array and the pin take 3.1 fF more, which leaves 0.09 fF to the 18 fF bound. Six columns of cuts on every half would bring da to 2.91 ohm and db to 2.96 ohm, but da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extractions of the same script, one with wider pads and one with the wiring above the Metal1 pads left out, with the device part of the signoff run). Cuts on the drain stripes over the fingers cost still more for each ohm (Design failures, the drain attempt table). The code 15 stretch row, which needs about half the budgets, is missed at tt, while every locked row holds (next but one section).
+The drains miss their budget by 1.36 and 1.40 ohm, and 1.0 ohm of each is the contacts and the Metal1 in the fingers, which no change of the wiring removes. Every cut that is added to the wiring brings pad edge with it, and Magic's extraction rules count the fringe of every metal along that edge, about 0.16 fF for each micrometre over the five metals, while the cuts grow only with the area. The devices, their drain stripes and the Metal1 pads hold 14.8 fF of da at slow_hot, and the stacks, the join, the TopVia1 array and the pin take 3.1 fF more, which leaves 0.09 fF to the 18 fF bound. Six columns of cuts on every half would take about 0.45 ohm off each drain, but bring da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extractions of the same script, one with wider pads and one with the wiring above the Metal1 pads left out, with the device part of the signoff run). Cuts on the drain stripes over the fingers cost still more for each ohm (Design failures, the drain attempt table).
+
+The loop of termination B is 2.7 pH over the 10 pH budget, because its run from the pin down to RSB is 16 um long and 12.7 um from the straps. The code 15 stretch row, which needs about half the budgets, is missed at tt (section RF rows with the access in place).
+
+Resistance extraction
+---------------------
+
+``make access-check`` compares the access file with Magic's resistance extraction of the drawn term cell. It runs ``layout/extresist.tcl`` in Magic on a flattened copy of build/layout/term.mag, and Magic writes the copy and all of its files under build/access-check. The script uses extract style ngspice(hrhc), the high corner of the kit's values, then extresist and ext2spice with the resistor network. In the copy every label becomes a port, so that both ground pins are drive points of vss and end on the one node vss. ``python3 -m ondalo.access_check`` then reads the network, ties the device terminals of each net together and solves three resistances for each termination. The drain runs from the devices' drain terminals to the pin, the source from their source terminals to the rppd heads, and the return from the rppd's far heads to the ground pins. The poly contacts of every rppd head (20 ohm a cut, 14 cuts on an RSA half and 29 on RSB) are taken out, because the rppd model carries its own end resistance. The script stops with an error on a missing file, a garbled line or a node that it can't find.
+
+The model rows check how the blocks are put together, because the access file feeds both sides of them, the element and the model's terminations. ``make access-check`` checks the access values. Magic extracts no inductance, so l_return has no counterpart in it.
+
+.. list-table:: ``make access-check`` on the drawn term cell (extracted), 2026-12-23, at the commit that adds it, in ohm
+   :header-rows: 1
+
+   * - Termination
+     - Part
+     - Extracted
+     - Access file
+   * - A
+     - drain
+     - 4.515
+     -
+   * - A
+     - source
+     - 0.846
+     -
+   * - A
+     - drain and source
+     - 5.361
+     - r_da 5.180
+   * - B
+     - drain
+     - 4.504
+     -
+   * - B
+     - source
+     - 0.967
+     -
+   * - B
+     - drain and source
+     - 5.471
+     - r_db 5.340
+   * - A
+     - return
+     - 0.248
+     -
+   * - B
+     - return
+     - 0.289
+     -
+   * - larger
+     - return
+     - 0.289
+     - r_return 0.530
+
+The extraction reads 0.15 ohm more than the tables on da, 0.10 ohm more on db and 0.03 ohm more on each source side, so the access file's series values are 0.18 and 0.13 ohm under it. Part of that is Magic's own. It ties each stripe to one point at the middle of its finger, and so counts half of the stripe's Metal1 in the fingers where the tables count a third. The rest is spread over the join, the B bars and the tops of the stacks, where the current does not run as straight as the tables take it. We keep the tables' values in the access file. By the sensitivity tables below the 0.18 ohm is worth about 0.01 dB at code 0 and 0.06 dB at code 15 at 90 GHz, and it raises the code 15 resistance a little (section RF rows with the access in place). The returns come out at about half of the tables' figures, because the lower metals of each strap carry part of the current.
 
 Drain capacitance
 -----------------
@@ -271,10 +395,12 @@ Drain capacitance
 
 da is 0.09 fF above db at every corner (row drain_match of the same configuration, at most 0.5 fF either way). On the extracted core with the access in place the term bench measures 15.28 fF on da and 14.93 fF on db at code 0 at tt, with the gates behind their 40 kohm resistors. Their mean of 15.11 fF wants 207 pH at 90 GHz, so the drain inductor is 205 pH.
 
+With the access values of this document the same bench reads 15.68 fF on da and 15.33 fF on db at tt, because the larger series resistance and loop inductance change what it reads at the pins as capacitance (term bench at tt of the next section).
+
 RF rows with the access in place
 --------------------------------
 
-The element's RF rows were run on the extracted core with the access values above and the 205 pH inductor, at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core": ``signoff sim signoff/ondalo.toml sparam term model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2``. Rows that the specification sets at tt alone are given at tt.
+The element's RF rows were run on the extracted core with the access values of that time (r_da 3.36 ohm, r_db 3.40 ohm, r_return 0.53 ohm, l_return 5.9 pH) and the 205 pH inductor, at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core": ``signoff sim signoff/ondalo.toml sparam term model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2``. Rows that the specification sets at tt alone are given at tt.
 
 .. list-table:: RF rows, extracted core
    :header-rows: 1
@@ -359,10 +485,54 @@ The element's RF rows were run on the extracted core with the access values abov
 
 The code 15 stretch row is missed at -15.39 dB at tt. The sparam bench with its 20 mismatch samples was not run on this drawing. On the drawing before it (4.38 and 4.23 ohm, 210 pH, and the DAC tree before its Gray code) the samples gave a return loss of at least 21.17 dB, a largest rise of -0.657 dB, code 15 at 90 GHz from -14.98 to -15.15 dB and a smallest fall of 0.589 dB at tt.
 
+The ron_code15 figures in the table come from the term bench as it was then, which drove each drain alone. The term bench now drives both drains at once, 90 degrees apart, with db first leading and then lagging da, because the coupler drives them that way. Each termination's 1/Re(I/V) at its own drain is read for both signs, and r_code15_ohm is the lowest of the four. With the access values of this document the sparam and term benches were run on the extracted core with ``signoff sim signoff/ondalo.toml sparam --corner tt`` and ``signoff sim signoff/ondalo.toml term --corner tt`` and then ``--corner fast_cold``. The other corners have not been run on these values.
+
+.. list-table:: RF rows with the access values of this document, extracted core
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - fast_cold
+   * - il_code0 (dB)
+     - at most 3
+     - 2.10
+     -
+   * - s21_code15 (dB)
+     - at most -7
+     - -13.41
+     -
+   * - s21_code15_90_tt (dB)
+     - at most -12 at tt (stretch -16)
+     - -14.75
+     -
+   * - rl_min (dB)
+     - at least 10
+     - 19.27 (19.20 in 20 mismatch samples)
+     -
+   * - rise_max (dB)
+     - at most 0.05
+     - -0.641 (-0.611 in 20 mismatch samples)
+     -
+   * - fall_min_tt (dB)
+     - at least 0.2 at tt
+     - 0.529
+     -
+   * - range (dB)
+     - at least 9 at tt
+     - 12.99
+     -
+   * - ron_code15 (ohm), quadrature
+     - at least 50
+     - 54.9
+     - 50.3
+
+Code 0 is 0.27 dB worse than in the table above and code 15 at 90 GHz 0.64 dB shallower, from the contacts, the source side and the longer loop together. At fast_cold termination A reads 50.35 ohm at code 15 with db leading, and termination B 50.49 ohm with db lagging, while the other termination of each pair reads about 67 ohm. That is 0.35 ohm above the floor. The shared loop inductance sets that margin. The same fast_cold deck, rerun with l_return set back to 5.9 pH, gives 55.24 ohm, and rerun with r_da and r_db at the extracted 5.36 and 5.47 ohm, 50.50 ohm.
+
 Sensitivity
 -----------
 
-``make access`` runs the access sweep deck (``signoff sim signoff/ondalo.toml access_sweep --corner tt,slow_hot --out build/access``) on the extracted core and prints code 0 and code 15 \|S21\| at 90 GHz with both drain resistances and the return inductance each taken to one, two, three and four times their estimates. The return resistance stays at its estimate. The tables come from its run at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core", on the extracted core.
+``make access`` runs the access sweep deck (``signoff sim signoff/ondalo.toml access_sweep --corner tt,slow_hot --out build/access``) on the extracted core and prints code 0 and code 15 \|S21\| at 90 GHz with both drain resistances and the return inductance each taken to one, two, three and four times their estimates. The return resistance stays at its estimate. The tables come from its run at commit "Drain resistance estimates of the new drawing in the access file, 3.36 ohm on da and 3.40 ohm on db; drain inductor retuned to 205 pH for the 15.1 fF that the term bench measures on the extracted core", on the extracted core. The estimates were then 3.36 and 3.40 ohm of drain and 5.9 pH of return.
 
 .. list-table:: Code 0 \|S21\| at 90 GHz (dB), drain resistance down, return inductance across, tt and slow_hot
    :header-rows: 1

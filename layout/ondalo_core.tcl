@@ -33,7 +33,7 @@ foreach {gate offset} {ga -1.75 gb 1.75} {
 }
 
 # RF edge: term's TopMetal1 pins, ground, drain, drain, ground, 11.02 um between
-# the drains and 9 um from each drain to the middle of its ground pin
+# the drains and 7.19 um from each drain to the middle of its ground pin
 set rf_y [expr {$term_y + 7.0}]
 pin da metal6 [expr {$term_x - 6.56}] [expr {$rf_y - 1.64}] [expr {$term_x - 4.46}] $rf_y
 pin db metal6 [expr {$term_x + 4.46}] [expr {$rf_y - 1.64}] [expr {$term_x + 6.56}] $rf_y
