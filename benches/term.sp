@@ -28,9 +28,10 @@ xlb db 0 ind_drain
 ida 0 da dc 0 ac 1
 idb 0 db dc 0 ac 0
 
-* Each drain is driven alone while the other sits on its inductor, because the
-* coupler drives them 90 degrees apart and an in-phase drive would hide what
-* couples them (the 0.62 fF between the drains and the shared return).
+* The coupler drives the two drains at once, 90 degrees apart, so each code is run
+* with db leading da by 90 degrees and then lagging it, and each termination's
+* 1/Re(I/V) is read at its own drain. A drain driven alone would hide what couples
+* them (the shared return and the capacitance between the drains).
 * Only port quantities are read, because the core may be an extracted netlist.
 .control
 * drain capacitance in cutoff: what is left of Im(Y) once the inductor model is taken out
@@ -51,23 +52,31 @@ destroy all
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$k
   reset
+  alter @ida[acmag] = 1
+  alter @idb[acmag] = 1
+  alter @idb[acphase] = 90
   ac lin 1 90e9 90e9
   let value = 1/real(1/v(da))
-  set parallel_a = "$&value"
-  alter @ida[acmag] = 0
-  alter @idb[acmag] = 1
+  set lead_a = "$&value"
+  let value = 1/real(j(1)/v(db))
+  set lead_b = "$&value"
+  alter @idb[acphase] = -90
   ac lin 1 90e9 90e9
-  let value = 1/real(1/v(db))
-  set parallel_b = "$&value"
-  echo "code $k: 1/Re(Y) $parallel_a $parallel_b ohm"
+  let value = 1/real(1/v(da))
+  set lag_a = "$&value"
+  let value = 1/real(-j(1)/v(db))
+  set lag_b = "$&value"
+  echo "code $k: 1/Re(I/V) db +90 $lead_a $lead_b, db -90 $lag_a $lag_b ohm"
   destroy all
 end
 
 * code 15 is the last one through the loop
-let pair = vector(2)
-let pair[0] = $parallel_a
-let pair[1] = $parallel_b
-let r_code15_ohm = vecmin(pair)
+let quadrature = vector(4)
+let quadrature[0] = $lead_a
+let quadrature[1] = $lead_b
+let quadrature[2] = $lag_a
+let quadrature[3] = $lag_b
+let r_code15_ohm = vecmin(quadrature)
 print r_code15_ohm
 .endc
 .end
