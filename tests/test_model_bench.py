@@ -101,10 +101,18 @@ def made_up_model(folder):
     return through
 
 
+def offset_scale(frequencies=FREQUENCIES):
+    # 1 at 90 GHz and nowhere else in the sweep, and lopsided about it. A row read at
+    # another frequency, or averaged over the band, then misses the stated offset.
+    detuning = (frequencies - sparam.CENTRE) / 10e9
+    return 1 + 0.4 * detuning + 0.3 * detuning**2
+
+
 def write_element(folder, through, offsets_db):
-    """sparam_codeK.txt with |S21| off the model by offsets_db[code], and S11 and S22 unlike S21."""
+    """sparam_codeK.txt with |S21| off the model by offsets_db[code] at 90 GHz (times offset_scale
+    over the sweep), and S11 and S22 unlike S21."""
     for code in model_bench.CODES:
-        s21 = through[code] * 10 ** (offsets_db[code] / 20)
+        s21 = through[code] * 10 ** (offsets_db[code] * offset_scale() / 20)
         s = np.empty((len(FREQUENCIES), 2, 2), complex)
         s[:, 0, 0] = 0.2 * np.exp(1j * (0.3 + 0.1 * code))
         s[:, 1, 1] = 0.15 * np.exp(-1j * (0.8 + 0.1 * code))
@@ -121,7 +129,8 @@ def rows_of(folder):
 # last of its group and negative, the worst high code the first and positive, and code
 # 13 is worse than every low code. In the second, the worst low code is the first and
 # positive, the worst high code the last and negative, and code 12 is worse than every
-# high code. The smaller rival of each group has the other sign.
+# high code. The smaller rival of each group has the other sign. Each offset is the
+# stated one at 90 GHz only.
 OFFSETS = {
     "late low, early high": ({0: 0.25, 5: -0.02, 12: -0.40, 13: 1.10, 14: 0.05, 15: -0.60}, 0.40, 1.10),
     "early low, late high": ({0: 0.45, 7: 0.03, 12: -0.35, 13: 0.20, 14: -0.05, 15: -0.30}, 0.45, 0.30),
