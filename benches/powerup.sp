@@ -1,4 +1,4 @@
-Ondalo power-up: gate peak and buffer start-up, both supply orders, fast and slow ramps, codes 0, 8 and 15
+Ondalo power-up: gate peak, buffer start-up and the code 0 gate, both supply orders, fast and slow ramps
 .param code=0 order=0 ramp=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -27,6 +27,18 @@ xlb db 0 ind_drain
 * Every run starts from all nodes at 0 V (uic). The 10 ms ramps give only picoamps
 * of capacitive kick, so the buffer must start from its bias resistor alone.
 .control
+set wr_singlescale
+set wr_vecnames
+
+* code 1's gate level, which the code 0 runs are held against
+alterparam order=0
+alterparam code=1
+alterparam ramp=1u
+reset
+tran 5n 60u 0 20n uic
+wrdata powerup_code1.txt v(xcore.ga)
+destroy all
+
 foreach order 0 1
   foreach k 0 8 15
     alterparam order=$order
@@ -46,6 +58,9 @@ foreach order 0 1
       let start_error_mv = 1000*abs(ctl_end - tap_end)
       print start_error_mv
     end
+    if $k = 0
+      wrdata powerup_code0_fast{$order}.txt v(xcore.ga) v(vdd)
+    end
     destroy all
   end
 end
@@ -57,8 +72,11 @@ foreach order 0 1
     alterparam code=$k
     alterparam ramp=10m
     reset
-    * a 2 us step stops with "timestep too small" while vref ramps (tt, code 8)
-    tran 1u 20.1m 0 0.5u uic
+    * The 10 ms ramps are quasi-static, so the step limit is set from the ramp and the
+    * simulator refines where the circuit moves: about 4,000 points in place of 40,000.
+    * At 10 us (ramp/1000) slow_cold stops with "timestep too small" at code 0, vref
+    * first, as the bit inverters wake; 4 to 8 us give the same peak within 1 mV.
+    tran 1u 20.1m 0 5u uic
     meas tran ga_high max v(xcore.ga)
     meas tran gb_high max v(xcore.gb)
     meas tran ga_low min v(xcore.ga)
@@ -70,6 +88,9 @@ foreach order 0 1
       meas tran tap_end find v(xcore.tap) at=20.09m
       let start_error_mv = 1000*abs(ctl_end - tap_end)
       print start_error_mv
+    end
+    if $k = 0
+      wrdata powerup_code0_slow{$order}.txt v(xcore.ga) v(vdd)
     end
     destroy all
   end

@@ -18,6 +18,11 @@ Power-up transient stalled on the 10 ms ramp
 
 With a 2 us step limit the 10 ms run (tt, code 8, vdd first) stopped at 15.3 ms with "timestep too small", while vref was ramping. With 1 us it passed in 60 s, and 0.5 us is used to keep a margin at the other corners (75 s a run).
 
+Power-up bench past the CI time
+-------------------------------
+
+The 0.5 us step limit above made each 10 ms run 40,200 points, about 4 minutes on the extracted core, and the bench ran six of them a corner. On a clean clone every corner reached the bench's 30-minute time-out, gate_peak and start_up had no value, and the run ended SIGNOFF FAIL after 46 minutes and 235 CPU-minutes. A 10 ms ramp is quasi-static, so the step limit now follows the ramp and the simulator refines where the circuit moves. At 10 us (a thousandth of the ramp) slow_cold stopped with "timestep too small" at b0 (code 0, vref first) as the bit inverters woke. At 4, 5 and 8 us that run gave the code 0 peak within 1 mV (0.448 V), and 5 us is used, about 4,000 points and 10 s a run. The bench keeps only the runs that a row reads (codes 0, 8 and 15 in both orders, and code 1 for its level) and takes 105 s a corner at tt. Over the five corners it gives the gate peak (1.202 V at fast_cold) and the start-up errors (0.004 to 0.026 mV) of the README's sign-off run, which used 0.5 us (``signoff sim signoff/ondalo.toml powerup`` at the five corners, extracted core).
+
 Channel spread smaller than planned
 -----------------------------------
 
@@ -179,6 +184,11 @@ Ground plates drawn as boxes that overlapped the strap merged into one Magic con
      - ``signoff run signoff/term.toml``, cuts counted in the GDS
 
 Attempt 8 is the drawing in use. The drains stay over their 3 ohm budget, by 0.36 and 0.40 ohm, and the item is open in signoff/pending. Every added cut brings pad edge or strip edge with it. Six columns of cuts on every half of attempt 8 would bring da to 2.91 ohm and db to 2.96 ohm, but da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extraction of the same script with wider pads, with the device part of the signoff run). A way out would be a smaller device junction, which changes the termination itself.
+
+Drain contacts in no file
+-------------------------
+
+The drain tables of the access started at the Metal1 stripes. The sg13_lv model carries no drain or source series resistance, so the 24 diffusion contacts of each drain (22 ohm a cut at the high corner) were in no simulation, and neither was the source side between the contacts and the rppd heads. Magic's resistance extraction of the term cell gave 4.51 ohm on da and 4.50 ohm on db against the 3.36 and 3.40 ohm of the access file, and the return loop left out the drain and source run from the pins down to the rppd heads. The tables now count the contacts and the Metal1 inside the fingers, the access file adds each termination's source side (r_da 5.18 ohm, r_db 5.34 ohm) and l_return holds the whole loop (12.7 pH, termination B), and ``make access-check`` prints the extraction beside the file (layout document, Resistance extraction). With these values code 15 at 90 GHz at tt went from -15.39 to -14.75 dB and the code 0 loss over the band to 2.10 dB (``signoff sim signoff/ondalo.toml sparam --corner tt``, extracted core), and the code 15 resistance under the quadrature drive of the term bench is 54.9 ohm at tt and 50.35 ohm at fast_cold (term bench, same command at each corner).
 
 Code-step glitch of the binary tree
 -----------------------------------
