@@ -10,10 +10,10 @@ import numpy as np
 from .wrdata import DataError, read
 
 CODES = 16
-LEVEL_CODES = (0, 1, 6, 7, 8, 9, 14, 15)
-RUNS = ("steps_one.txt", "steps_full.txt")
-ONE_CODE = ((7, 8), (8, 7))
-FULL_SCALE = ((0, 15), (15, 0))
+LEVEL_CODES = tuple(range(CODES))
+ONE_CODE = tuple((code, code + 1) for code in range(CODES - 1)) + tuple((code + 1, code) for code in range(CODES - 1))
+FULL_SCALE = ((0, 8), (8, 0), (0, 15), (15, 0))
+RUNS = tuple(f"steps_one{code}.txt" for code in range(CODES - 1)) + ("steps_full8.txt", "steps_full15.txt")
 SETTLE_FRACTION = 0.1
 BITS = ("v(b0)", "v(b1)", "v(b2)", "v(b3)")
 
@@ -127,7 +127,7 @@ def measure(time, vectors, level):
 
 
 def load(folder):
-    """Every step of the bench's runs, checked against the four steps it must make."""
+    """Every step of the bench's runs, checked against the steps it must make."""
     level = levels(folder)
     steps = []
     peaks = []
@@ -147,7 +147,8 @@ def load(folder):
 
 
 def worst(steps, pairs, field):
-    return max(getattr(step, field) for step in steps if (step.old, step.new) in pairs)
+    """The step of pairs with the largest field."""
+    return max((step for step in steps if (step.old, step.new) in pairs), key=lambda step: getattr(step, field))
 
 
 def main():
@@ -165,10 +166,19 @@ def main():
               f"after {1e6 * step.settle_s:.3f} us")
     print(f"vref current during the steps: {1e6 * drawn:.1f} uA drawn, {1e6 * returned:.1f} uA returned at most")
 
-    print(f"excursion = {max(step.fraction for step in steps):.4f}")
+    largest = worst(steps, ONE_CODE + FULL_SCALE, "fraction")
+    slowest = worst(steps, ONE_CODE, "settle_s")
+    slowest_full = worst(steps, FULL_SCALE, "settle_s")
+    print(f"worst excursion: step {largest.old} to {largest.new}, {largest.fraction:.3f} of the step "
+          f"({1e3 * largest.excursion_v:.2f} mV)")
+    print(f"worst one-code settling: step {slowest.old} to {slowest.new}, {1e6 * slowest.settle_s:.3f} us")
+    print(f"worst multi-code settling: step {slowest_full.old} to {slowest_full.new}, "
+          f"{1e6 * slowest_full.settle_s:.3f} us")
+
+    print(f"excursion = {largest.fraction:.4f}")
     print(f"excursion_mv = {1e3 * max(step.excursion_v for step in steps):.3f}")
-    print(f"settle_one_us = {1e6 * worst(steps, ONE_CODE, 'settle_s'):.4f}")
-    print(f"settle_full_us = {1e6 * worst(steps, FULL_SCALE, 'settle_s'):.4f}")
+    print(f"settle_one_us = {1e6 * slowest.settle_s:.4f}")
+    print(f"settle_full_us = {1e6 * slowest_full.settle_s:.4f}")
     print(f"vref_peak_ua = {1e6 * max(drawn, returned):.2f}")
 
 

@@ -11,11 +11,18 @@ from ondalo.wrdata import DataError
 
 CASES = Path(__file__).parent / "cases"
 VDD = 3.3
-LEVELS = {0: 0.0, 1: 0.5, 6: 0.74, 7: 0.79, 8: 0.83, 9: 0.88, 14: 1.14, 15: 1.2}
+LEVELS = {0: 0.0, 1: 0.5, 2: 0.55, 3: 0.6, 4: 0.64, 5: 0.68, 6: 0.74, 7: 0.79, 8: 0.83, 9: 0.88,
+          10: 0.93, 11: 0.98, 12: 1.03, 13: 1.09, 14: 1.14, 15: 1.2}
 
-# (first code, [(time, new code), ...], end) of the bench's two runs
-ONE_CODE = (7, [(1e-6, 8), (4e-6, 7)], 7e-6)
-FULL_SCALE = (0, [(1e-6, 15), (13e-6, 0)], 25e-6)
+
+# (first code, [(time, new code), ...], end) of the bench's runs, by file name
+def one_code_run(code):
+    return (code, [(1e-6, code + 1), (5e-6, code)], 9e-6)
+
+
+RUNS = {f"steps_one{code}.txt": one_code_run(code) for code in range(15)}
+RUNS["steps_full8.txt"] = (0, [(1e-6, 8), (13e-6, 0)], 25e-6)
+RUNS["steps_full15.txt"] = (0, [(1e-6, 15), (13e-6, 0)], 25e-6)
 
 
 def write_levels(folder, levels=LEVELS):
@@ -62,19 +69,21 @@ def write_run(folder, name, run, shapes, levels=LEVELS, skew=3e-12):
     (Path(folder) / name).write_text(header + body + "\n")
 
 
-QUIET = (100e-9, 0.0, 10e-9, 0.0)
-SHAPES = {
+QUIET = (20e-9, 0.0, 10e-9, 0.0)
+SHAPES = {step: QUIET for step in steps.ONE_CODE + steps.FULL_SCALE}
+SHAPES.update({
     (7, 8): (100e-9, 0.0, 10e-9, 120e-6),
     (8, 7): (5e-9, -0.010, 60e-9, 0.0),
+    (0, 8): (0.5e-6, 0.0, 10e-9, 0.0),
     (0, 15): (1e-6, 0.0, 10e-9, -80e-6),
     (15, 0): (0.5e-6, 0.0, 10e-9, 0.0),
-}
+})
 
 
 def write_bench(folder, shapes=SHAPES, levels=LEVELS):
     write_levels(folder, levels)
-    write_run(folder, "steps_one.txt", ONE_CODE, shapes, levels)
-    write_run(folder, "steps_full.txt", FULL_SCALE, shapes, levels)
+    for name, run in RUNS.items():
+        write_run(folder, name, run, shapes, levels)
 
 
 def figures(folder, monkeypatch, capsys):
@@ -96,8 +105,10 @@ def test_tolerance_is_a_tenth_of_the_smaller_spacing():
 
 
 def test_tolerance_needs_the_neighbours():
+    levels = dict(LEVELS)
+    del levels[3]
     with pytest.raises(DataError):
-        steps.tolerance(LEVELS, 2)
+        steps.tolerance(levels, 2)
 
 
 def test_settling_of_an_exponential():
@@ -131,31 +142,48 @@ def test_bench_files_give_known_figures(tmp_path, monkeypatch, capsys):
     assert found["vref_peak_ua"] == pytest.approx(121.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("slow", [(7, 8), (8, 7)])
+def test_worst_steps_are_named(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    steps.main()
+    out = capsys.readouterr().out
+    assert "worst excursion: step 8 to 7, 0.250 of the step" in out
+    assert "worst one-code settling: step 7 to 8," in out
+    assert "worst multi-code settling: step 0 to 15," in out
+
+
+@pytest.mark.parametrize("slow", [(2, 3), (3, 2), (14, 15), (1, 0)])
 def test_slower_one_code_step_is_the_figure_in_either_order(tmp_path, monkeypatch, capsys, slow):
     shapes = {step: QUIET for step in SHAPES}
     shapes[slow] = (300e-9, 0.0, 10e-9, 0.0)
     write_bench(tmp_path, shapes)
     found = figures(tmp_path, monkeypatch, capsys)
-    assert found["settle_one_us"] == pytest.approx(0.3 * np.log(10), rel=2e-3)
+    band = steps.tolerance(LEVELS, slow[1])
+    span = abs(LEVELS[slow[1]] - LEVELS[slow[0]])
+    assert found["settle_one_us"] == pytest.approx(0.3 * np.log(span / band), rel=2e-3)
 
 
-@pytest.mark.parametrize("slow", [(0, 15), (15, 0)])
-def test_slower_full_scale_step_is_the_figure_in_either_order(tmp_path, monkeypatch, capsys, slow):
+@pytest.mark.parametrize("slow", [(0, 15), (15, 0), (0, 8), (8, 0)])
+def test_slower_multi_code_step_is_the_figure_in_either_order(tmp_path, monkeypatch, capsys, slow):
     shapes = {step: QUIET for step in SHAPES}
     shapes[slow] = (2e-6, 0.0, 10e-9, 0.0)
     write_bench(tmp_path, shapes)
     found = figures(tmp_path, monkeypatch, capsys)
-    band = 0.006 if slow == (0, 15) else 0.05
-    assert found["settle_full_us"] == pytest.approx(2.0 * np.log(1.2 / band), rel=2e-3)
+    # a tenth of the smaller spacing to the new code's neighbours
+    band = {15: 0.006, 0: 0.05, 8: 0.004}[slow[1]]
+    span = abs(LEVELS[slow[1]] - LEVELS[slow[0]])
+    assert found["settle_full_us"] == pytest.approx(2.0 * np.log(span / band), rel=2e-3)
 
 
-@pytest.mark.parametrize("large", [(7, 8), (15, 0)])
+@pytest.mark.parametrize("large", [(7, 8), (15, 0), (2, 3), (3, 2)])
 def test_larger_excursion_is_the_figure_in_either_order(tmp_path, monkeypatch, capsys, large):
     shapes = {step: (10e-9, 0.002, 200e-9, 0.0) for step in SHAPES}
-    shapes[(15, 0)] = (10e-9, -0.002, 200e-9, 0.0)
-    # 20 mV over a 40 mV step and 0.6 V under a 1.2 V one are both half a step
-    shapes[large] = (10e-9, 0.020 if large == (7, 8) else -0.6, 200e-9, 0.0)
+    for step in SHAPES:
+        if step[1] < step[0]:
+            shapes[step] = (10e-9, -0.002, 200e-9, 0.0)
+    # half of each step, over the new level going up and under it going down
+    span = LEVELS[large[1]] - LEVELS[large[0]]
+    shapes[large] = (10e-9, 0.5 * span, 200e-9, 0.0)
     write_bench(tmp_path, shapes)
     found = figures(tmp_path, monkeypatch, capsys)
     assert found["excursion"] == pytest.approx(0.5, abs=1e-3)
@@ -174,9 +202,8 @@ def test_returned_current_counts_by_its_size(tmp_path, monkeypatch, capsys):
 
 
 def test_a_swapped_edge_fails(tmp_path):
-    write_levels(tmp_path)
-    write_run(tmp_path, "steps_one.txt", (7, [(1e-6, 15), (4e-6, 7)], 7e-6), {(7, 15): QUIET, (15, 7): QUIET})
-    write_run(tmp_path, "steps_full.txt", FULL_SCALE, SHAPES)
+    write_bench(tmp_path)
+    write_run(tmp_path, "steps_one7.txt", (7, [(1e-6, 15), (5e-6, 7)], 9e-6), {(7, 15): QUIET, (15, 7): QUIET})
     with pytest.raises(DataError):
         steps.load(tmp_path)
 
@@ -187,7 +214,7 @@ def test_a_step_from_an_unsettled_code_fails(tmp_path):
     shapes[(0, 15)] = (1e-6, 0.0, 10e-9, 0.0)
     shapes[(15, 0)] = (0.5e-6, 0.0, 10e-9, 0.0)
     run = (0, [(1e-6, 15), (3e-6, 0)], 25e-6)
-    write_run(tmp_path, "steps_full.txt", run, shapes)
+    write_run(tmp_path, "steps_full15.txt", run, shapes)
     with pytest.raises(DataError):
         steps.load(tmp_path)
 
@@ -203,14 +230,14 @@ def test_missing_level_fails(tmp_path, monkeypatch):
 
 def test_missing_run_fails(tmp_path):
     write_bench(tmp_path)
-    (tmp_path / "steps_full.txt").unlink()
+    (tmp_path / "steps_full8.txt").unlink()
     with pytest.raises(DataError):
         steps.load(tmp_path)
 
 
 def test_garbled_run_fails(tmp_path, monkeypatch):
     write_bench(tmp_path)
-    shutil.copy(CASES / "steps_garbled.txt", tmp_path / "steps_one.txt")
+    shutil.copy(CASES / "steps_garbled.txt", tmp_path / "steps_one4.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         steps.main()
