@@ -3,14 +3,14 @@ Ondalo gate drive: settled gate voltage at codes 0 and 15, vref ideal and throug
 .include ../spice/ind_drain.sp
 
 * vref source impedance
-* The vref current falls with the code as the buffer's pull-up turns off, by at
-* most 3.46 uA from code 0 to code 15 (current bench, extracted, fast_hot; 2.39 uA
-* at tt). Through a source impedance R that moves the top taps against each other
-* by up to R times that change. We allow a tenth of the smallest step at the top
-* codes (50 mV from code 12 to 13, so 5 mV), which gives R of 1.44 kohm or less,
-* and run the second core at 1.4 kohm. The rest of the vref current lowers every
-* tap in proportion, as a lower reference would, so the second core's code 15
-* gate is judged against the source voltage, not against its own vref pin.
+* The vref current falls with the code as the buffer's pull-up turns off, so a
+* source impedance R moves each code against its neighbour by R times the change
+* between them. The largest change is from code 14 to 15, 2.15 uA at fast_hot
+* (0.97 uA from 13 to 14, under 0.25 uA below; current bench, extracted). A tenth
+* of that 60 mV step allows R up to 2.8 kohm, and we run the second core at half
+* of it. The rest of the vref current lowers every tap in proportion, as a lower
+* reference would, so the second core's code 15 gate is judged against the
+* source voltage, not against its own vref pin.
 .param rsource=1.4k
 
 * supplies
