@@ -1,4 +1,4 @@
-Ondalo termination: parallel resistance at 90 GHz with the drain inductors and the RF access, every code
+Ondalo termination: drain capacitance at codes 0 and 15, and parallel resistance at 90 GHz with the drain inductors and the RF access, every code
 .param code=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -47,6 +47,23 @@ alter @idb[acmag] = 1
 ac lin 1 90e9 90e9
 let c_drain_ff = 1e15*imag(1/v(db) - ac1.inductor)/ac1.omega
 print c_drain_ff
+destroy all
+
+* load state: the same at code 15, which the drain inductor resonates
+alterparam code=15
+reset
+alter @ida[acmag] = 1
+alter @idb[acmag] = 0
+ac lin 1 90e9 90e9
+let omega = 2*pi*90e9
+let inductor = 1/(@r.xla.r_loss[resistance] + j(omega*@l.xla.l_main[inductance]))
+let c_load15_ff = 1e15*imag(1/v(da) - inductor)/omega
+print c_load15_ff
+alter @ida[acmag] = 0
+alter @idb[acmag] = 1
+ac lin 1 90e9 90e9
+let c_load15_ff = 1e15*imag(1/v(db) - ac1.inductor)/ac1.omega
+print c_load15_ff
 destroy all
 
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -190,6 +190,41 @@ Drain contacts in no file
 
 The drain tables of the access started at the Metal1 stripes. The sg13_lv model carries no drain or source series resistance, so the 24 diffusion contacts of each drain (22 ohm a cut at the high corner) were in no simulation, and neither was the source side between the contacts and the rppd heads. Magic's resistance extraction of the term cell gave 4.51 ohm on da and 4.50 ohm on db against the 3.36 and 3.40 ohm of the access file, and the return loop left out the drain and source run from the pins down to the rppd heads. The tables now count the contacts and the Metal1 inside the fingers, the access file adds each termination's source side (r_da 5.18 ohm, r_db 5.34 ohm) and l_return holds the whole loop (12.7 pH, termination B), and ``make access-check`` prints the extraction beside the file (layout document, Resistance extraction). With these values code 15 at 90 GHz at tt went from -15.39 to -14.75 dB and the code 0 loss over the band to 2.10 dB (``signoff sim signoff/ondalo.toml sparam --corner tt``, extracted core), and the code 15 resistance under the quadrature drive of the term bench is 54.9 ohm at tt and 50.35 ohm at fast_cold (term bench, same command at each corner).
 
+Drain inductor tuned to the through state
+-----------------------------------------
+
+The drain inductor resonated the drain capacitance in cutoff (15.1 fF, 205 pH). A reflection in the through state stays near 1 in magnitude whatever its phase, so that tuning bought little there, while at code 15 it left each termination with a reactive part, and code 15 at 90 GHz at tt sat at -14.75 dB with the access and its contacts, against the -16 dB stretch row. The term bench now also prints the load state's capacitance, at code 15 with the inductor model taken out: 9.67 fF at the pins at tt (mean of da and db), 8.66 fF at fast_cold and 11.00 fF at slow_hot. Its resonance at 90 GHz is 323 pH, and the inductor is 320 pH. The code 15 resistance under the quadrature drive hardly moves, because the inductor's loss is small against the termination.
+
+.. list-table:: Code 15 \|S21\| at 90 GHz at tt (s21_code15_90_stretch, at most -16 dB) with the access and its contacts
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Code 15 at tt
+     - ron_code15 at fast_cold
+     - Drain in cutoff at tt
+     - Run
+   * - 1
+     - 205 pH, tuned to the drain in cutoff
+     - -14.75 dB
+     - 50.35 ohm
+     - 15.33 to 15.68 fF
+     - ``signoff sim signoff/ondalo.toml sparam term`` at tt, slow_hot and fast_cold, extracted core
+   * - 2
+     - 270 pH
+     - -16.14 dB
+     - 50.40 ohm
+     - 15.33 to 15.68 fF
+     - same
+   * - 3
+     - 320 pH, for the 9.67 fF of the load state at tt
+     - -16.69 dB
+     - 50.43 ohm
+     - 15.33 to 15.68 fF
+     - same, and sparam at the five corners
+
+With 320 pH code 15 at 90 GHz is -14.37 dB at slow_hot and -18.21 dB at fast_cold, the code 0 loss over the band is 2.20 dB at worst (slow_hot) and the return loss 18.56 dB or more (sparam at the five corners, no mismatch samples, extracted core). The source rppd and separate returns were not changed.
+
 Code-step glitch of the binary tree
 -----------------------------------
 

@@ -180,7 +180,7 @@ def test_access_comes_out_of_the_termination_run():
 
 def test_project_inductor_is_read_from_its_subcircuit():
     inductor = model.read_inductor(ROOT / "spice" / "ind_drain.sp")
-    assert inductor.l == pytest.approx(205e-12, rel=1e-12)
+    assert inductor.l == pytest.approx(320e-12, rel=1e-12)
     assert inductor.q == pytest.approx(15)
     assert inductor.f0 == pytest.approx(90e9)
 
@@ -189,7 +189,7 @@ def test_project_inductor_has_its_quality_factor_at_f0():
     inductor = model.read_inductor(ROOT / "spice" / "ind_drain.sp")
     impedance = 1 / model.inductor_admittance(inductor.f0, inductor)
     assert impedance.imag / impedance.real == pytest.approx(15, rel=1e-12)
-    assert impedance.imag / (2 * np.pi * inductor.f0) == pytest.approx(205e-12, rel=1e-12)
+    assert impedance.imag / (2 * np.pi * inductor.f0) == pytest.approx(320e-12, rel=1e-12)
 
 
 def test_inductor_series_resistance_is_fixed_with_frequency():

@@ -73,7 +73,7 @@ vp4 p4 0 dc 0 ac 0 portnum 4 z0 50
 x1 p1 p2 p3 p4 coupler"""
 
 # Two inductors on separate one-ports, the second with its own value to show that l is passed on
-DRAIN_VALUES = (205e-12, 120e-12)
+DRAIN_VALUES = (320e-12, 120e-12)
 DRAIN_BENCH = f"""\
 .include "{SPICE / 'ind_drain.sp'}"
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
