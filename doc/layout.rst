@@ -393,7 +393,7 @@ Drain capacitance
      - 17.45
      - 17.35
 
-da is 0.09 fF above db at every corner (row drain_match of the same configuration, at most 0.5 fF either way). On the extracted core with the access in place the term bench measures 15.28 fF on da and 14.93 fF on db at code 0 at tt, with the gates behind their 40 kohm resistors. Their mean of 15.11 fF wants 207 pH at 90 GHz, so the drain inductor is 205 pH.
+da is 0.09 fF above db at every corner (row drain_match of the same configuration, at most 0.5 fF either way). On the extracted core with the access in place the term bench measures 15.28 fF on da and 14.93 fF on db at code 0 at tt, with the gates behind their 40 kohm resistors. Their mean of 15.11 fF wanted 207 pH at 90 GHz, and the drain inductor was 205 pH until it was tuned to the load state instead. At code 15 the same bench now reads 9.67 fF at the pins at tt (mean of da and db, inductor model taken out), which wants 323 pH, and the inductor is 320 pH (Design failures, Drain inductor tuned to the through state). Each inductor loop lands between its drain pin and the ground pin beside it, 7.19 um apart, whatever its value.
 
 With the access values of this document the same bench reads 15.68 fF on da and 15.33 fF on db at tt, because the larger series resistance and loop inductance change what it reads at the pins as capacitance (term bench at tt of the next section).
 
