@@ -103,6 +103,8 @@ The test command, which CI runs, is `make check`.
 | `make plots` | draws the datasheet's PNGs in doc/ from the last sign-off run in build/signoff/ondalo |
 | `make records` | runs the model bench at the five corners and prints the model's fine gate sweep and spectra for doc/records.rst, outside CI |
 | `make mismatch` | runs the sparam bench with 100 mismatch samples at tt and prints its summary for doc/records.rst, outside CI |
+| `make access` | sweeps the drain resistance and the return inductance to four times the values of spice/access.sp at tt and slow_hot and prints code 0 and code 15 at 90 GHz, outside CI |
+| `make access-check` | runs Magic's resistance extraction of the term cell into build/access-check and prints each drain's, source side's and return's resistance beside the values of spice/access.sp, outside CI |
 
 `.ci/run` installs what CI needs (make and patch from Debian when missing, and the Python packages), checks that the EDA tools and the kit are there, and runs `make check` on every landing. On a clean clone with an empty HOME it took 24 minutes on 8 cores (2026-12-23, commit "Model bench: the termination run keeps the sp operating point for the gate voltages instead of a second one"), most of it ngspice on the extracted core, and every figure of its ondalo run equals those of the results table above.
 
