@@ -991,7 +991,7 @@ C {lab_pin.sym} 240 1870 0 1 {name=l269 sig_type=std_logic lab=out}
 C {lab_pin.sym} 240 1840 0 1 {name=l270 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 200 0 0 {name=MPI0
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -1003,7 +1003,7 @@ C {lab_pin.sym} 3620 230 0 1 {name=l273 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 3620 200 0 1 {name=l274 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 340 0 0 {name=MNI0
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1013,11 +1013,13 @@ C {lab_pin.sym} 3620 310 0 1 {name=l275 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 3580 340 0 0 {name=l276 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 3620 370 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 340 0 1 {name=l278 sig_type=std_logic lab=vss}
-T {0.6/0.45: each inverse must follow its bit closely, because an xor
-glitches while it lags. Static current is leakage only.} 3630 390 0 0 0.15 0.15 {}
+T {1.8/0.45: each inverse must follow its bit closely, because an xor
+glitches while it lags and the level 0 final inverters would pass the glitch
+to all 16 switches. At 0.6/0.45 the step 1 to 2 took ga 0.55 of a step past
+its levels at fast_cold. Static current is leakage only.} 3630 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3820 200 0 0 {name=MPI1
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -1029,7 +1031,7 @@ C {lab_pin.sym} 3840 230 0 1 {name=l281 sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 3840 200 0 1 {name=l282 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3820 340 0 0 {name=MNI1
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1042,7 +1044,7 @@ C {lab_pin.sym} 3840 340 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {same as b0} 3850 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4040 200 0 0 {name=MPI2
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -1054,7 +1056,7 @@ C {lab_pin.sym} 4060 230 0 1 {name=l289 sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 4060 200 0 1 {name=l290 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4040 340 0 0 {name=MNI2
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1067,7 +1069,7 @@ C {lab_pin.sym} 4060 340 0 1 {name=l294 sig_type=std_logic lab=vss}
 T {same as b0} 4070 390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4260 200 0 0 {name=MPI3
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -1079,7 +1081,7 @@ C {lab_pin.sym} 4280 230 0 1 {name=l297 sig_type=std_logic lab=b3b}
 C {lab_pin.sym} 4280 200 0 1 {name=l298 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4260 340 0 0 {name=MNI3
 l=0.45u
-w=0.6u
+w=1.8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1090,7 +1092,7 @@ C {lab_pin.sym} 4240 340 0 0 {name=l300 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 4280 370 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4280 340 0 1 {name=l302 sig_type=std_logic lab=vss}
 T {same as b0} 4290 390 0 0 0.15 0.15 {}
-T {g0 = b0 xor b1} 3440 620 0 0 0.15 0.15 {}
+T {x0 = b0 xor b1} 3440 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 700 0 0 {name=MNG0A
 l=0.45u
 w=0.3u
@@ -1101,7 +1103,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3620 670 0 1 {name=l303 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 3580 700 0 0 {name=l304 sig_type=std_logic lab=b1b}
-C {lab_pin.sym} 3620 730 0 1 {name=l305 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 3620 730 0 1 {name=l305 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 3620 700 0 1 {name=l306 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 840 0 0 {name=MPG0A
 l=0.45u
@@ -1113,7 +1115,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3620 810 0 1 {name=l307 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 3580 840 0 0 {name=l308 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 3620 870 0 1 {name=l309 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 3620 870 0 1 {name=l309 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 3620 840 0 1 {name=l310 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3820 700 0 0 {name=MNG0B
 l=0.45u
@@ -1125,7 +1127,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3840 670 0 1 {name=l311 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 3800 700 0 0 {name=l312 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 3840 730 0 1 {name=l313 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 3840 730 0 1 {name=l313 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 3840 700 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3820 840 0 0 {name=MPG0B
 l=0.45u
@@ -1137,7 +1139,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3840 810 0 1 {name=l315 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 3800 840 0 0 {name=l316 sig_type=std_logic lab=b1b}
-C {lab_pin.sym} 3840 870 0 1 {name=l317 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 3840 870 0 1 {name=l317 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 3840 840 0 1 {name=l318 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4040 700 0 0 {name=MNG0C
 l=0.45u
@@ -1149,7 +1151,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4060 670 0 1 {name=l319 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 4020 700 0 0 {name=l320 sig_type=std_logic lab=b1b}
-C {lab_pin.sym} 4060 730 0 1 {name=l321 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4060 730 0 1 {name=l321 sig_type=std_logic lab=x0b}
 C {lab_pin.sym} 4060 700 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4040 840 0 0 {name=MPG0C
 l=0.45u
@@ -1161,7 +1163,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4060 810 0 1 {name=l323 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 4020 840 0 0 {name=l324 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 4060 870 0 1 {name=l325 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4060 870 0 1 {name=l325 sig_type=std_logic lab=x0b}
 C {lab_pin.sym} 4060 840 0 1 {name=l326 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4260 700 0 0 {name=MNG0D
 l=0.45u
@@ -1173,7 +1175,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4280 670 0 1 {name=l327 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 4240 700 0 0 {name=l328 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 4280 730 0 1 {name=l329 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4280 730 0 1 {name=l329 sig_type=std_logic lab=x0b}
 C {lab_pin.sym} 4280 700 0 1 {name=l330 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4260 840 0 0 {name=MPG0D
 l=0.45u
@@ -1185,7 +1187,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4280 810 0 1 {name=l331 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 4240 840 0 0 {name=l332 sig_type=std_logic lab=b1b}
-C {lab_pin.sym} 4280 870 0 1 {name=l333 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4280 870 0 1 {name=l333 sig_type=std_logic lab=x0b}
 C {lab_pin.sym} 4280 840 0 1 {name=l334 sig_type=std_logic lab=vdd}
 T {g1 = b1 xor b2} 3440 1120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1200 0 0 {name=MNG1A
@@ -1382,4 +1384,60 @@ C {lab_pin.sym} 4240 1840 0 0 {name=l396 sig_type=std_logic lab=b3b}
 C {lab_pin.sym} 4280 1870 0 1 {name=l397 sig_type=std_logic lab=g2b}
 C {lab_pin.sym} 4280 1840 0 1 {name=l398 sig_type=std_logic lab=vdd}
 T {0.3/0.45. When both bits of a pair flip, an output glitches for as long as
-the inverse lags its bit, which the 0.6 um inverters keep short.} 3440 2000 0 0 0.15 0.15 {}
+the inverse lags its bit, which the 1.8 um inverters keep short.} 3440 2000 0 0 0.15 0.15 {}
+T {g0 and g0b, one final inverter each} 4480 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4640 700 0 0 {name=MNF0
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4660 670 0 1 {name=l399 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 4620 700 0 0 {name=l400 sig_type=std_logic lab=x0b}
+C {lab_pin.sym} 4660 730 0 1 {name=l401 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4660 700 0 1 {name=l402 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4640 840 0 0 {name=MPF0
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4660 810 0 1 {name=l403 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 840 0 0 {name=l404 sig_type=std_logic lab=x0b}
+C {lab_pin.sym} 4660 870 0 1 {name=l405 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 4660 840 0 1 {name=l406 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4860 700 0 0 {name=MNF0B
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4880 670 0 1 {name=l407 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4840 700 0 0 {name=l408 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 4880 730 0 1 {name=l409 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4880 700 0 1 {name=l410 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 840 0 0 {name=MPF0B
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4880 810 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4840 840 0 0 {name=l412 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 4880 870 0 1 {name=l413 sig_type=std_logic lab=g0b}
+C {lab_pin.sym} 4880 840 0 1 {name=l414 sig_type=std_logic lab=vdd}
+T {1.5/0.45 for both. g0 and g0b come from equal stages, so the switches of
+level 0 that turn off and those that turn on change together, and the charge
+that the first leave on the tree is taken back by the others. Each stage drives
+16 switch gates and about 85 fF of bus. The pMOS is no wider than the nMOS, so
+a line falls faster than its partner rises and the switches break before they
+make. With a wider pMOS they made first, which shorts neighbouring taps through
+the tree and left the string 30 ns to recover.} 4480 920 0 0 0.15 0.15 {}

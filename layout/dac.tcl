@@ -23,25 +23,28 @@ load dac -silent
 box 0 0 0 0
 
 # floorplan, bottom to top (y in um)
-#   lower gate bus    1.0 to 5.9, g0 g1 g2b g0b g1b b3 g2 b3b on metal3
+#   lower gate bus    1.0 to 5.9, g0 g0b g1 g1b b3 g2 g2b b3b on metal3
 #   nMOS row          7.2
 #   vss tap strip     8.05 to 8.55
+#   channel           8.75 and 9.45, x0b and x0 from the level 0 xors to the final inverters
 #   nwell             9.2 to 12.1, vdd tap strip and the pMOS row at 11.2
-#   upper gate bus    12.6 to 17.5, the same nets in the reverse order
+#   upper gate bus    12.7 to 16.9, the same nets in the reverse order
+#   shield            17.5, vss
 #   tree tracks       18.3 to 20.4, one a level, then the tap landings at 21.2
-#   bit band          19.0 to 21.2, b0 b0b b1 b1b left of column 1, where the tree has no tracks
+#   bit band          19.7 to 21.9, b0 b0b b1 b1b left of column 1, where the tree has no tracks,
+#                     over a vss shield at 19.0
 #   string            124 units centred on 25.2, between tap rows at 22.2 and 28.2
 set yN 7.2
 set yP 11.2
-# Slots 2 to 5 carry b1, b2 and their inverses as far as the bit logic needs them,
-# and g1, g2 and theirs from there on to the tree.
-# b3 and b3b swing at every step through the middle of the code, so they sit
-# near the rows, where the level 3 gate risers are short, away from the tree
-# tracks and apart from each other. Their neighbours are lines that are high
-# at codes 7 and 8, which a kick from them at the steps 7 to 8 and 8 to 7
-# leaves where they are.
-set slots {g0 {g1 b1} {g2b b2b} g0b {g1b b1b} b3 {g2 b2} b3b}
-set band {b0 19.0 b0b 19.7 b1 20.4 b1b 21.2}
+# Slots 2, 3, 5 and 7 carry b1, b2 and their inverses as far as the bit logic
+# needs them, and g1, g2 and theirs from there on to the tree.
+# Each line of a pair must put the same charge on the tree when it swings, so
+# the two lines of a level sit next to each other (see the pMOS gate risers
+# below). b3b sits next to the rows, where the level 3 gate risers are short,
+# and b3 apart from it, both away from the tree tracks.
+set slots {g0 g0b {g1 b1} {g1b b1b} b3 {g2 b2} {g2b b2b} b3b}
+set band {b0 19.7 b0b 20.4 b1 21.2 b1b 21.9}
+set channel {x0b 8.75 x0 9.45}
 set levels {mux1 18.3 mux2 19.0 mux3 19.7 out 20.4}
 set landing 21.2
 set yString 25.2
@@ -57,7 +60,7 @@ proc slot {net} {
     error "no gate bus slot for $net"
 }
 proc lower {net} { return [expr {1.0 + 0.7 * [slot $net]}] }
-proc upper {net} { return [expr {12.6 + 0.7 * (7 - [slot $net])}] }
+proc upper {net} { return [expr {12.7 + 0.6 * (7 - [slot $net])}] }
 
 proc track {net} {
     set level [lindex [split $net _] 0]
@@ -125,6 +128,13 @@ set nmos [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 0.45 nf 1 topc 0]
 set pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.5 l 0.45 nf 1 botc 0]
 
 # The source and drain risers sit 0.04 um outside the device pads, to clear the gate pads.
+# The pMOS gate riser runs between them up to the upper bus, and its length sets
+# how much of its line's swing reaches the tree. On levels 1 to 3 each switch's
+# riser therefore reaches the higher slot of its pair, so that both lines of a
+# level couple alike. On level 0 it stops at its own slot. g0 and g0b each gate
+# the pMOS of eight switches, but two of g0's are the leaves at vss and vref,
+# which have a tree node on one side only, so g0 takes the slot above g0b to
+# make up the difference.
 proc tgate {p child parent ngate pgate} {
     set x [column $p]
     place $::nmos MN$p $x $::yN
@@ -132,7 +142,10 @@ proc tgate {p child parent ngate pgate} {
     riser [expr {$x - 0.455}] [expr {$::yN - 0.2}] [track $child]
     riser [expr {$x + 0.455}] [expr {$::yN - 0.2}] [track $parent]
     riser $x [expr {$::yN - 0.375}] [lower $ngate]
-    riser $x [expr {$::yP + 0.375}] [upper $pgate]
+    set top [upper $pgate]
+    if {$pgate ni {g0 g0b}} { set top [expr {max($top, [upper $ngate])}] }
+    rect metal2 [expr {$x - 0.1}] [expr {$::yP + 0.375}] [expr {$x + 0.1}] [expr {$top + 0.15}]
+    via via2 $x [upper $pgate]
 }
 
 # The two gates into an odd node are crossed, so an idle subtree holds the
@@ -190,23 +203,23 @@ foreach {net first last} {
 # gate buses
 foreach {net first last} {
     g0 3.2 124.3  g0b 3.2 124.3  b3 15.5 104.0  b3b 15.5 104.0
-    b1 9.5 26.5  b1b 9.5 26.5  g1 27.0 121.0  g1b 27.0 121.0
+    b1 9.5 26.0  b1b 9.5 26.0  g1 31.5 121.0  g1b 31.5 121.0
 } {
     foreach y [list [lower $net] [upper $net]] {
         rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
     }
 }
-foreach {net first last} {b2 12.5 43.6  b2b 12.5 43.6  g2 44.1 115.0  g2b 44.1 115.0} {
+foreach {net first last} {b2 12.5 45.6  b2b 12.5 45.6  g2 46.1 115.0  g2b 46.1 115.0} {
     set y [lower $net]
     rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
 }
-foreach {net first last} {b2 12.5 35.4  b2b 12.5 35.4  g2 35.9 115.0  g2b 35.9 115.0} {
+foreach {net first last} {b2 12.5 37.8  b2b 12.5 37.8  g2 38.3 115.0  g2b 38.3 115.0} {
     set y [upper $net]
     rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
 }
 
 # bit band
-foreach {net first last} {b0 6.5 26.0  b0b 7.25 23.75  b1 9.5 34.75  b1b 10.25 32.55} {
+foreach {net first last} {b0 6.5 25.3  b0b 7.25 23.3  b1 9.5 37.3  b1b 10.25 35.3} {
     set y [dict get $band $net]
     rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
 }
@@ -215,15 +228,22 @@ foreach {net first last} {b0 6.5 26.0  b0b 7.25 23.75  b1 9.5 34.75  b1b 10.25 3
 # Each bit comes up from its pin on a column of its own, 1.2 um left of the
 # inverter, and lands on the buses or the band that its users reach.
 # The gate is contacted on metal1 only and taken across to a via1 on the bit column.
-set ninv [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.6 l 0.45 nf 1 topc 0 viagate 0 viasrc 0]
-set pinv [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.6 l 0.45 nf 1 botc 0 viagate 0 viasrc 0]
+# The devices are wider than the row's: the nMOS is moved down and the pMOS up
+# by the extra width, so each keeps the row's clearance to its tap strip, and
+# the gate contacts and their metal1 move out with them.
+set wBit 1.8
+set ninv [magic::gencell_makecell sg13g2::sg13_hv_nmos w $wBit l 0.45 nf 1 topc 0 viagate 0 viasrc 0]
+set pinv [magic::gencell_makecell sg13g2::sg13_hv_pmos w $wBit l 0.45 nf 1 botc 0 viagate 0 viasrc 0]
+set shift [expr {($wBit - 0.6) / 2}]
+set yBitN [expr {$yN - $shift}]
+set yBitP [expr {$yP + $shift}]
 foreach bit {b0 b1 b2 b3} x {8.0 11.0 14.0 17.0} landings {band all buses buses} {
-    place $ninv MNI$bit $x $yN
-    place $pinv MPI$bit $x $yP
+    place $ninv MNI$bit $x $yBitN
+    place $pinv MPI$bit $x $yBitP
 
     # output and bit column
     set column [expr {$x - 1.2}]
-    foreach {net x1 bottom} [list ${bit}b [expr {$x - 0.455}] [expr {$yN - 0.2}] $bit $column 0.0] {
+    foreach {net x1 bottom} [list ${bit}b [expr {$x - 0.455}] [expr {$yBitN - 0.2}] $bit $column 0.0] {
         set ys {}
         if {$landings ne "band"} { lappend ys [lower $net] [upper $net] }
         if {$landings ne "buses"} { lappend ys [dict get $band $net] }
@@ -233,23 +253,26 @@ foreach bit {b0 b1 b2 b3} x {8.0 11.0 14.0 17.0} landings {band all buses buses}
     pin $bit metal2 [expr {$column - 0.1}] 0.0 [expr {$column + 0.1}] 0.4
 
     # gates, across to the bit column on metal1
-    rect metal1 [expr {$x - 0.205}] [expr {$yN - 0.9}] [expr {$x + 0.205}] [expr {$yN - 0.345}]
-    rect metal1 [expr {$x - 0.205}] [expr {$yP + 0.345}] [expr {$x + 0.205}] [expr {$yP + 0.9}]
-    foreach y [list [expr {$yN - 0.7}] [expr {$yP + 0.7}]] {
+    set gateN [expr {$yBitN - $shift}]
+    set gateP [expr {$yBitP + $shift}]
+    rect metal1 [expr {$x - 0.205}] [expr {$gateN - 0.9}] [expr {$x + 0.205}] [expr {$gateN - 0.345}]
+    rect metal1 [expr {$x - 0.205}] [expr {$gateP + 0.345}] [expr {$x + 0.205}] [expr {$gateP + 0.9}]
+    foreach y [list [expr {$gateN - 0.7}] [expr {$gateP + 0.7}]] {
         rect metal1 [expr {$column - 0.2}] [expr {$y - 0.2}] $x [expr {$y + 0.2}]
         via via1 $column $y
     }
 
     # sources to the tap strips
-    rect metal1 [expr {$x + 0.265}] $yN [expr {$x + 0.565}] 8.3
-    rect metal1 [expr {$x + 0.265}] 10.1 [expr {$x + 0.565}] $yP
+    rect metal1 [expr {$x + 0.265}] $yBitN [expr {$x + 0.565}] 8.3
+    rect metal1 [expr {$x + 0.265}] 10.1 [expr {$x + 0.565}] $yBitP
 }
 
 # xors
 # gi is bi while b(i+1) is low and bi inverted while it is high. Each gate
 # passes its data on the left to its output on the right. Data comes down from
-# the band or up from the lower bus. g0 and g1 land on both buses, which join
-# there, and g2 on the upper bus, which two straps take down to the lower.
+# the band or up from the lower bus. x0 and x0b go along the channel to the
+# final inverters, g1 lands on both buses, which join there, and g2 on the
+# upper bus, which two straps take down to the lower.
 # At w = 0.3 um the generated gate via pad is too close to the drain contact
 # (M1.b), so the gate is contacted on metal1 only and taken to a via1 further
 # out, and the source and drain contacts alone are under the metal1 area rule
@@ -268,7 +291,10 @@ proc xgate {name x data output ngate pgate} {
     }
 
     set right [expr {$x + 0.455}]
-    if {$output in {g2 g2b}} {
+    if {[dict exists $::channel $output]} {
+        rect metal2 [expr {$right - 0.1}] [expr {$::yN - 0.2}] [expr {$right + 0.1}] [expr {$::yP + 0.2}]
+        via via2 $right [dict get $::channel $output]
+    } elseif {$output in {g2 g2b}} {
         riser $right [expr {$::yN - 0.2}] [upper $output]
     } else {
         riser $right [expr {[lower $output] - 0.15}] [upper $output]
@@ -289,25 +315,72 @@ proc xgate {name x data output ngate pgate} {
     riser $x [expr {$::yP + 0.5}] [upper $pgate]
 }
 
-xgate G0A 19.5 b0 g0 b1b b1
-xgate G0B 21.7 b0b g0 b1 b1b
-xgate G0C 23.9 b0b g0b b1b b1
-xgate G0D 26.1 b0 g0b b1 b1b
+xgate G0A 19.5 b0 x0 b1b b1
+xgate G0B 21.5 b0b x0 b1 b1b
+xgate G0C 23.5 b0b x0b b1b b1
+xgate G0D 25.5 b0 x0b b1 b1b
 
-xgate G1A 28.3 b1 g1 b2b b2
-xgate G1B 30.5 b1b g1 b2 b2b
-xgate G1C 32.7 b1b g1b b2b b2
-xgate G1D 34.9 b1 g1b b2 b2b
+xgate G1A 31.5 b1 g1 b2b b2
+xgate G1B 33.5 b1b g1 b2 b2b
+xgate G1C 35.5 b1b g1b b2b b2
+xgate G1D 37.5 b1 g1b b2 b2b
 
-xgate G2A 37.1 b2 g2 b3b b3
-xgate G2B 39.3 b2b g2 b3 b3b
-xgate G2C 41.5 b2b g2b b3b b3
-xgate G2D 43.7 b2 g2b b3 b3b
+xgate G2A 39.5 b2 g2 b3b b3
+xgate G2B 41.5 b2b g2 b3 b3b
+xgate G2C 43.5 b2b g2b b3b b3
+xgate G2D 45.5 b2 g2b b3 b3b
 
-foreach net {g2 g2b} x {45.0 45.7} {
+# final inverters of level 0, between the level 0 and level 1 xors
+# Both devices are wider than the row's, so the nMOS sits lower and the pMOS
+# higher by half the extra width, and each keeps the row's clearance to its tap
+# strip. One riser between the source and drain risers joins both gates and
+# meets the channel, and the output lands on both buses.
+set wFinalN 1.5
+set wFinalP 1.5
+set nfinal [magic::gencell_makecell sg13g2::sg13_hv_nmos w $wFinalN l 0.45 nf 1 topc 0]
+set pfinal [magic::gencell_makecell sg13g2::sg13_hv_pmos w $wFinalP l 0.45 nf 1 botc 0]
+set yFinalN [expr {$yN - ($wFinalN - 0.5) / 2}]
+set yFinalP [expr {$yP + ($wFinalP - 0.5) / 2}]
+proc final {name x input output} {
+    place $::nfinal MN$name $x $::yFinalN
+    place $::pfinal MP$name $x $::yFinalP
+
+    set bottom [expr {$::yFinalN - 0.25 - $::wFinalN / 2}]
+    set top [expr {$::yFinalP + 0.25 + $::wFinalP / 2}]
+    rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+    via via2 $x [dict get $::channel $input]
+
+    set right [expr {$x + 0.455}]
+    riser $right [expr {[lower $output] - 0.15}] [upper $output]
+    via via2 $right [lower $output]
+
+    rect metal1 [expr {$x - 0.565}] $::yFinalN [expr {$x - 0.265}] 8.3
+    rect metal1 [expr {$x - 0.565}] 10.1 [expr {$x - 0.265}] $::yFinalP
+}
+final F0 27.5 x0b g0
+final F0B 29.5 x0 g0b
+
+foreach {net first last} {x0 19.8 29.65  x0b 23.8 27.65} {
+    set y [dict get $channel $net]
+    rect metal3 $first [expr {$y - 0.15}] $last [expr {$y + 0.15}]
+}
+
+foreach net {g2 g2b} x {47.0 47.7} {
     riser $x [expr {[lower $net] - 0.15}] [upper $net]
     via via2 $x [lower $net]
 }
+
+# The shield keeps the top line of the upper bus from coupling into the mux1
+# tracks more than its partner does, because a step would leave the difference
+# of charge on the whole string.
+rect metal3 0.4 17.35 124.3 17.65
+via via2 0.5 17.5
+
+# A second shield parts the bit band from the mux1_0 track, which runs under
+# it from the vss leaf to tap1: a bit swinging beside it would leave its charge
+# on the lower end of the string.
+rect metal3 0.4 18.85 50.4 19.15
+via via2 0.5 19.0
 
 # wells and taps of the tree
 rect nwell 0.1 9.2 125.9 12.1
