@@ -72,7 +72,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l12 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 420 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {4 x MPD, 2 uA tail} 380 45 0 0 0.15 0.15 {}
+T {3.8 x MPD, 1.9 uA tail} 380 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=MP1
 l=2u
 w=10u
@@ -146,8 +146,8 @@ T {pull-up bias diode at 0.5 uA.
 0.37 V on pb for MN9} 1180 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MP7
 l=2u
-w=20u
-ng=5
+w=32u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -156,7 +156,11 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l35 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1580 0 0 0 {name=l36 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1620 30 0 1 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1620 0 0 1 {name=l38 sig_type=std_logic lab=vref}
-T {5 x MP8, about 2.4 uA.
+T {8 x MP8, about 4 uA, 2.1 x the tail.
+On an upward step the tail slews x through CC, and the pull-up
+has to charge ctl and CC together at that rate. At 2.4 uA x falls
+to vss and ctl overshoots by half a step. A larger pull-up slows
+the last millivolts of the settling onto vref at code 15.
 Source and well sit on vref, not vdd,
 because the termination gates are thin oxide} 1580 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MN9
@@ -174,8 +178,8 @@ C {lab_pin.sym} 1220 400 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {half of MNB, 0.5 uA into MP8} 1180 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MN6
 l=2u
-w=10u
-ng=1
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -184,8 +188,8 @@ C {lab_pin.sym} 1620 370 0 1 {name=l43 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 400 0 0 {name=l44 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1620 430 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 400 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {2.5 x MN3 for the pull-up current.
-Pulls ctl to a few mV at code 0} 1580 445 0 0 0.15 0.15 {}
+T {5 x MN3 for the pull-up current,
+so both run at the same current density} 1580 445 0 0 0.15 0.15 {}
 T {Compensation} 1980 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC
 model=cap_cmim
@@ -197,7 +201,7 @@ spiceprefix=X
 C {lab_pin.sym} 2000 -30 0 1 {name=l47 sig_type=std_logic lab=x}
 C {lab_pin.sym} 2000 30 0 1 {name=l48 sig_type=std_logic lab=cz}
 T {about 0.87 pF against the 1 pF on ctl,
-unity gain 0.85 to 3.8 MHz over corners} 1980 45 0 0 0.15 0.15 {}
+unity gain 0.88 to 4.7 MHz over corners} 1980 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2000 200 0 0 {name=RZ
 w=0.5e-6
 l=20e-6
@@ -211,7 +215,7 @@ C {lab_pin.sym} 2000 170 0 1 {name=l49 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 2000 230 0 1 {name=l50 sig_type=std_logic lab=out}
 T {about 65 kohm, above 1/gm of MN6 at every
 corner, so the zero is in the left half plane.
-Phase margin 68 to 90 deg into the gate network (loop bench, extracted)} 1980 245 0 0 0.15 0.15 {}
+Phase margin 83 to 101 deg into the gate network (loop bench, extracted)} 1980 245 0 0 0.15 0.15 {}
 T {Tail bias} 2380 -160 0 0 0.25 0.25 {}
 T {The tail is mirrored from a copy of the pull-up bias, not from pbias.
 While vref ramps up from 0 V, both stages then gain their current together,
@@ -258,7 +262,7 @@ C {lab_pin.sym} 2820 400 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {same as MNR} 2780 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MPD
 l=4u
-w=2.5u
+w=2.63u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -268,4 +272,23 @@ C {lab_pin.sym} 2820 -30 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l64 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2820 30 0 1 {name=l65 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2820 0 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {tail reference, 1/4 of MPT} 2780 45 0 0 0.15 0.15 {}
+T {tail reference, 1/3.8 of MPT.
+A larger tail outruns the pull-up (see MP7),
+a smaller one slows the settling onto vref at code 15} 2780 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=MNC
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 770 0 1 {name=l67 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1580 800 0 0 {name=l68 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1620 830 0 1 {name=l69 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1620 800 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {Clamp: x at most one Vgs above out.
+At code 0 x would otherwise climb to about 1.3 V, and every
+step out of code 0 would first wait about 0.3 us for it to come down.
+Off at codes 1 to 15, where x sits below out.
+1/80 of MN6, so ctl stays within 25 mV of vss at code 0} 1580 845 0 0 0.15 0.15 {}

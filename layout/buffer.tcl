@@ -42,6 +42,8 @@ box 0 0 0 0
 
 # Rows from the south are the tap rail, the nMOS row, the pMOS row on vdd and the
 # pull-up row on vref. RB stands to the west, CC to the east, with RZ under CC.
+# East of RZ, still under CC, stand the second half of MN6, the clamp MNC and
+# the last six pull-up fingers in a well of their own.
 set east 92.0
 set north 29.2
 set yn 5.0
@@ -60,13 +62,13 @@ centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 2 nf 4] MN3 $xc $yn
 centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6 $xe $yn
 
 # pMOS row on vdd: MPB and MPT (B T T), MPD, dummy, pair MP1/MP2 (1 2 2 1), dummy.
-# MPD is half as wide as an MPT finger and sits 1.255 um high, so its top gate
+# MPD is narrower than an MPT finger and sits 1.19 um high, so its top gate
 # contact lines up with those of the row.
 set xa 34.0
 set xt 45.0
 set xb 58.0
 centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 4 nf 3] MPB $xa $yp
-centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2.5 l 4 nf 1] MPD $xt [expr {$yp + 1.255}]
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2.63 l 4 nf 1] MPD $xt [expr {$yp + 1.19}]
 set dummy [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 1]
 centre $dummy DL 51.0 $yp
 centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 5 l 2 nf 4] MP1 $xb $yp
@@ -76,6 +78,15 @@ centre $dummy DR 65.0 $yp
 # on strip 9 (7 7 7 7 7 7 8 8 R R 7 7 7 7)
 set xf 44.5
 centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 14] MP7 $xf $yf
+
+# under CC: MN6 fingers 3 and 4, the clamp MNC, and MP7 fingers 11 to 16 (MP7B)
+set xe2 77.0
+set xnc 85.5
+set ync [expr {$yn + 2.255}]
+set xf2 83.0
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 2 nf 2] MN6B $xe2 $yn
+centre [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 4 nf 1] MNC $xnc $ync
+centre [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 nf 6] MP7B $xf2 $yf
 
 # RB: 24 units of 22 um side by side, both ends at the bottom
 set length 22.0
@@ -114,13 +125,19 @@ rect nwell 26.3 21.2 62.7 27.0
 rect hvnsd 27.0 25.3 62.0 26.1
 rect hvnsc 27.2 25.5 61.8 25.9
 rect metal1 27.0 25.3 62.0 26.1
+rect nwell 74.6 21.2 91.5 27.0
+rect hvnsd 75.3 25.3 90.85 26.1
+rect hvnsc 75.5 25.5 90.65 25.9
+rect metal1 75.3 25.3 91.0 26.1
 
 # vss: one track over the nMOS row, dropped to the tap rail
-hwire metal3 [expr {$yn - 0.6}] 26.3 [expr {$xe + 2.6}]
+hwire metal3 [expr {$yn - 0.6}] 26.3 [expr {$xe2 + 2.6}]
 foreach i {1 3} { dot via2 [strip $xd 4.38 3 $i] [expr {$yn - 0.6}] }
 dot via2 $xr [expr {$yn - 0.6}]
 foreach i {1 3} { dot via2 [strip $xc 2.38 4 $i] [expr {$yn - 0.6}] }
-foreach i {0 2} { dot via2 [strip $xe 2.38 2 $i] [expr {$yn - 0.6}] }
+foreach x [list $xe $xe2] {
+    foreach i {0 2} { dot via2 [strip $x 2.38 2 $i] [expr {$yn - 0.6}] }
+}
 vwire metal2 26.5 0.2 [expr {$yn - 0.4}]
 dot via1 26.5 0.77
 dot via2 26.5 [expr {$yn - 0.6}]
@@ -178,18 +195,29 @@ foreach x [list $left $right] {
     stack $x $yp {via2 via3}
 }
 
-# x: MN4 drain to MP2 drain, the MN6 gates, and a stack up to the CC top plate
+# x: MN4 drain to MP2 drain, the MN6 and MNC gates, and a stack up to the CC top plate
 vwire metal4 $xc [expr {$yn - 0.2}] [expr {$yp + 0.2}]
 stack $xc $yn {via2 via3}
 stack $xc $yp {via2 via3}
-hwire metal3 [expr {$yn + 2.725}] [expr {$xc - 0.2}] [expr {$xe + 1.5}]
-foreach j {0 1} { dot via2 [gate $xe 2.38 2 $j] [expr {$yn + 2.725}] }
+hwire metal3 [expr {$yn + 2.725}] [expr {$xc - 0.2}] [expr {$xnc + 0.3}]
+foreach x [list $xe $xe2] {
+    foreach j {0 1} { dot via2 [gate $x 2.38 2 $j] [expr {$yn + 2.725}] }
+}
+dot via2 $xnc [expr {$yn + 2.725}]
 dot via3 $xc [expr {$yn + 2.725}]
 rect metal4 [expr {$xc - 1.0}] 7.9 [expr {$xc + 1.0}] 10.1
 rect metal5 [expr {$xc - 1.0}] 7.9 [expr {$xc + 1.0}] 10.1
 rect via4 [expr {$xc - 0.8}] 8.1 [expr {$xc + 0.8}] 9.9
 rect via5 [expr {$xc - 0.55}] 8.35 [expr {$xc + 0.55}] 9.65
 rect metal6 [expr {$xc - 1.0}] 7.9 $xcc 10.1
+
+# MNC: drain strip joined to both gate stubs
+set drain [strip $xnc 4.38 1 0]
+rect metal2 [expr {$drain - 0.1}] [expr {$ync - 0.615}] [expr {$drain + 0.6}] [expr {$ync + 0.615}]
+
+# The narrow source strip is under the minimum Metal2 area, so it gets a pad.
+set source [strip $xnc 4.38 1 1]
+rect metal2 [expr {$source - 0.1}] [expr {$ync - 0.145}] [expr {$source + 0.6}] [expr {$ync + 0.145}]
 
 # tail: MPT drain to the pair sources
 hwire metal3 [expr {$yp - 1.2}] [expr {$xa + 2.0}] [expr {$xb + 2.6}]
@@ -224,13 +252,18 @@ vwire metal4 $xpb [expr {$yn - 0.2}] [expr {$yf + 1.45}]
 stack $xpb $yn {via2 via3}
 set drain [strip $xf 2.38 14 7]
 diode [expr {$drain - 0.35}] [expr {$drain + 0.35}] [expr {$yf + 0.9}] [expr {$yf + 1.36}]
-hwire metal3 [expr {$yf + 1.215}] [expr {$xpb - 0.2}] [expr {$xf + 15.8}]
+hwire metal3 [expr {$yf + 1.215}] [expr {$xpb - 0.2}] [expr {$xf2 + 6.3}]
 for {set j 0} {$j < 14} {incr j} { dot via2 [gate $xf 2.38 14 $j] [expr {$yf + 1.215}] }
+for {set j 0} {$j < 6} {incr j} { dot via2 [gate $xf2 2.38 6 $j] [expr {$yf + 1.215}] }
 dot via3 $xpb [expr {$yf + 1.215}]
 
 # vref: pull-up sources and its own well tap, down to the south edge
-hwire metal3 [expr {$yf - 0.6}] [expr {$xf - 16.9}] [expr {$xf + 16.9}]
+hwire metal3 [expr {$yf - 0.6}] [expr {$xf - 16.9}] 91.2
 for {set i 0} {$i <= 14} {incr i 2} { dot via2 [strip $xf 2.38 14 $i] [expr {$yf - 0.6}] }
+for {set i 0} {$i <= 6} {incr i 2} { dot via2 [strip $xf2 2.38 6 $i] [expr {$yf - 0.6}] }
+vwire metal2 90.8 [expr {$yf - 0.8}] 25.9 0.3
+dot via1 90.8 25.7
+dot via2 90.8 [expr {$yf - 0.6}]
 vwire metal4 56.5 0.0 25.9
 dot via3 56.5 [expr {$yf - 0.6}]
 stack 56.5 25.7 {via1 via2 via3}
@@ -239,10 +272,14 @@ stack 56.5 25.7 {via1 via2 via3}
 set xout 60.0
 vwire metal4 $xe [expr {$yn - 0.2}] [expr {$yf + 0.8}]
 stack $xe $yn {via2 via3}
-hwire metal3 $yn $xe [expr {$xz + 0.2}]
+hwire metal3 $yn $xe [expr {$xnc + 2.34}]
 dot metal2 $xz $yn 0.5
 dot via2 $xz $yn
-hwire metal3 [expr {$yf + 0.6}] [expr {[strip $xf 2.38 14 1] - 0.2}] [expr {$xe + 0.2}]
+dot via2 $xe2 $yn
+dot via2 $source $ync
+vwire metal3 $source $yn [expr {$ync + 0.2}] 0.3
+hwire metal3 [expr {$yf + 0.6}] [expr {[strip $xf 2.38 14 1] - 0.2}] [expr {$xf2 + 5.0}]
+foreach i {1 3 5} { dot via2 [strip $xf2 2.38 6 $i] [expr {$yf + 0.6}] }
 foreach i {1 3 5 11 13} { dot via2 [strip $xf 2.38 14 $i] [expr {$yf + 0.6}] }
 dot via3 $xe [expr {$yf + 0.6}]
 vwire metal4 $xout [expr {$yf + 0.4}] $north
