@@ -5,10 +5,10 @@ Ondalo gate drive: settled gate voltage at codes 0 and 15, vref ideal and throug
 * vref source impedance
 * The vref current falls with the code as the buffer's pull-up turns off, so a
 * source impedance R moves each code against its neighbour by R times the change
-* between them. The largest change is from code 14 to 15, 2.15 uA at fast_hot
-* (0.97 uA from 13 to 14, under 0.25 uA below; current bench, extracted). A tenth
-* of that 60 mV step allows R up to 2.8 kohm, and we run the second core at half
-* of it. The rest of the vref current lowers every tap in proportion, as a lower
+* between them. The largest change is from code 14 to 15, 3.92 uA at fast_cold
+* (1.55 uA from 13 to 14 at fast_hot, under 0.4 uA below; current bench, extracted).
+* A tenth of that 60 mV step allows R up to 1.53 kohm, and the second core runs
+* at 1.4 kohm. The rest of the vref current lowers every tap in proportion, as a lower
 * reference would, so the second core's code 15 gate is judged against the
 * source voltage, not against its own vref pin.
 .param rsource=1.4k

@@ -260,6 +260,101 @@ The tree is now addressed in reflected Gray code. Level i is driven by g_i, whic
      - 0.054 (fast_hot), 0.003 to 0.054 over the corners
      - same
 
+Steps out of code 0
+-------------------
+
+At code 0 the buffer's first stage drove x about 1.2 V above its working level, because the output rests on vss and the loop has nothing left to pull. On the step 0 to 1 x had to come back through the Miller capacitor first, and ga rose to 775 mV where code 1 is 500 mV, 0.56 of a step at tt and 0.70 at slow_cold, settling in 1.31 and 2.62 us (every one-code step at the five corners, ``signoff sim signoff/ondalo.toml steps``, extracted leaves). The first step bench missed it, because its four steps all toggled the top Gray bit alone and left code 0 only for 15, where the overshoot is clamped at vref.
+
+A clamp alone did not remove it. On an upward step the tail current slews x through the capacitor, and the pull-up must charge ctl and the capacitor together, about 2.15 times the tail for 1 pF on 0.87 pF. With 2.5 uA of pull-up on a 2 uA tail x fell to vss and ctl overshot while x came back. The buffer now has a diode-connected hv nMOS from x to out (MNC, 0.5 um by 4 um), which holds x 0.1 to 0.15 V above its working level at code 0 and is off at codes 1 to 15, where x sits below out. The pull-up is 4 uA (16 fingers, six of them in MP7B), MN6 has four fingers to keep the current density of MN3, and the tail is 1.9 uA. The buffer draws 1.4 uA more at tt. The attempts, on a scratch deck of the steps from code 0 with the extracted buffer edited:
+
+.. list-table:: Step 0 to 1 (step_excursion at most 0.5 of the step, settle_one at most 1 us)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - diode from x to vss, 0.5 um by 10 um
+     - 0.57 of a step and 1.12 us at tt, with code 1 moved by 1.9 mV
+   * - 2
+     - diode from x to out, 1 um by 2 um
+     - 0.59 of a step and 1.04 us at tt, code 0 at 37 mV
+   * - 3
+     - tail 1 uA and the clamp of 0.5 um by 4 um
+     - 0.036 of a step at fast_hot, but 1.17 us at slow_cold and 1.09 us on 14 to 15
+   * - 4
+     - tail 2 uA, pull-up 5 uA
+     - 0.001 of a step and 0.41 us at tt, 0.74 us at slow_cold, but ten more fingers that don't fit
+   * - 5
+     - tail 1.33 uA, pull-up 3.5 uA
+     - 0.95 us at slow_cold and 0.96 us on 14 to 15
+   * - 6
+     - tail 1.33 or 1.6 uA with the pull-up unchanged
+     - 0.16 to 0.38 of a step on 0 to 1, 0.35 on 0 to 8
+   * - 7
+     - class-AB helper pMOS from vref with its gate on x
+     - 0.29 of a step at tt and 0.42 at slow_cold; a larger one conducts at rest at fast_hot
+   * - 8
+     - tail 1.67 uA, pull-up 4 uA, MN6 doubled, clamp 0.3 um by 6 um, drawn
+     - 0.002 of a step and 0.51 us at tt, but 1.046 us on 14 to 15 at slow_hot
+   * - 9
+     - tail 2 uA, pull-up 4 uA, drawn
+     - 0.08 to 0.10 of a step, 1.002 us at slow_cold
+   * - 10
+     - tail 1.82 uA, then tail 2 uA with MN6 at four fingers
+     - 0.983 us on 14 to 15 at slow_hot; 0.90 us there and 0.94 us on 0 to 1 at slow_cold
+   * - 11
+     - tail 1.9 uA, pull-up 4 uA, MN6 at four fingers, clamp 0.5 um by 4 um (kept)
+     - at most 0.068 of a step from code 0, 0 to 1 in 0.28 to 0.84 us, 14 to 15 in 0.953 us at slow_hot
+
+The step 14 to 15 at slow_hot sits close to its limit, because a larger pull-up slows the last millivolts onto vref and a larger tail brings the overshoot back. The code 0 gate is now 14 to 25 mV instead of 3 to 10 mV, because the clamp's current flows into out.
+
+Steps of the lowest Gray bit
+----------------------------
+
+Every step that toggled g0 dipped the tap, and ga went the wrong way by 0.71 of a step at 5 to 4 at tt and 1.29 at fast_cold (every one-code step at the five corners on a scratch deck, extracted leaves). The same circuit simulated from its schematic stayed within 0.007 of a step, so the cause was in the drawing. g0's top bus line ran beside the mux1 tracks and coupled 25.7 fF into the tree and the string, against 13.7 fF for g0b, and each fall of g0 left about 40 fC on the string that took 50 to 100 ns to drain. Slow edges on the 80 fF of the g0 lines and the skew of the 0.6 um bit inverters made it worse. g1 had the same fault on a smaller scale (9.5 against 6.4 fF, 0.22 to 0.37 of a step).
+
+g0 and g0b now come from two equal final inverters (1.5 um nMOS and pMOS) fed by the exclusive-ors, so they switch together and the switches break before they make, and the bit inverters are 1.8 um wide. In the drawing the two lines of each level sit in adjacent bus slots with matched pMOS gate risers, and vss shields run under the tree tracks and the bit band. Extracted, g0 and g0b couple 16.0 and 16.3 fF into the tree, g1 7.76 and 7.82 fF. The attempts, on the same scratch deck:
+
+.. list-table:: Largest excursion of the tree steps (step_excursion at most 0.5 of the step)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 0
+     - the drawing before, extracted
+     - 0.71 at tt, 1.29 at fast_cold
+   * - 1
+     - schematic with 60 fF on every line, with a final stage on level 0 or on every level
+     - 0.15 or less at every corner, the same for both
+   * - 2
+     - first drawing of the final stage, shield at the tree tracks
+     - coupling 16.0 against 12.75 fF; DRC failed on the unused nMOS source pads, which were lengthened
+   * - 3
+     - bus slots reordered and risers matched
+     - 0.59 at tt, because b3b grew to 54 fF and made g2b glitch
+   * - 4
+     - b3b back to the edge slot
+     - 0.23 at tt
+   * - 5
+     - final inverters 1 um and 2 um
+     - 0.24 at tt
+   * - 6
+     - shield under the bit band
+     - 0.18 or less at four corners, 0.55 at fast_cold on 1 to 2
+   * - 7
+     - bit inverters 1.8 um wide
+     - 0.15 or less, but where b0 falls the switches made before breaking and held the tap half a step out for 25 to 31 ns
+   * - 8
+     - equal final inverters of 2 um
+     - 0.094 at tt, but the DAC's operating point at code 11 converged on the whole string at 0 V
+   * - 9
+     - equal final inverters of 1.5 um (kept)
+     - 0.006 to 0.062 at the five corners, settling 0.86 us or less
+
+The DAC configuration now has the 1 Tohm shunt of the element's configuration, so that the string's operating point does not land on the false one of attempt 8.
+
 Operating points with the Gray-coded tree
 -----------------------------------------
 
