@@ -355,6 +355,8 @@ g0 and g0b now come from two equal final inverters (1.5 um nMOS and pMOS) fed by
 
 The DAC configuration now has the 1 Tohm shunt of the element's configuration, so that the string's operating point does not land on the false one of attempt 8.
 
+With both changes the steps bench, over every one-code step up and down and the steps 0 to 8, 0 to 15 and back, gives at the five corners a worst excursion of 0.077 of a step (15 to 14 at fast_hot), a worst one-code settling of 0.949 us (14 to 15 at slow_hot) and a worst multi-code settling of 1.59 us (0 to 15 at slow_cold). The step 0 to 8 overshoots code 8 by 38 mV at tt, 0.047 of that step (``signoff sim signoff/ondalo.toml steps`` at the five corners, extracted leaves).
+
 Operating points with the Gray-coded tree
 -----------------------------------------
 
