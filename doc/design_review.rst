@@ -113,3 +113,168 @@ The plan for the drawn core, the model and the datasheet was reviewed before the
      - medium
      - The layout fault changes what is extracted. MA's source strap runs on past the north head of RSA to its south head on vss, so RSA is shorted and MA's source sits on vss. Each drain is wired symmetrically about the pair's centre, and the two drains differ by 0.4 fF (term configuration, extracted).
      - the layout fault of signoff/ondalo.toml, caught by ron_code15 on the extracted core (36.1 ohm at fast_cold, against 50 ohm)
+
+Cases from the review of the drawn element
+------------------------------------------
+
+The signed-off element was reviewed as drawn, and the plans for its RF access, its switching and the two modes were reviewed before that work began. Cases 28 to 30 concern the modes (the cascade and the transfer switch), which are not built yet. The failing cases keep the figures of the review. Figures of the fix and of the coverage name their run, and a row judged at every corner is judged in the sign-off run in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Drain series resistance. Each drain half climbed to Metal5 through a single cut on every via level, and db had two more cuts in a Metal4 underpass. At the kit's 9 ohm a cut that put about 18 ohm on da and 36 ohm on db, enough to take code 15 at 90 GHz at tt from -16.50 to -10.44 dB. The capacitance-only extraction shows none of it.
+     - high
+     - Every level of each half has an array of 5 x 3 cuts, TopVia1 has 12 cuts on da and 8 on db, and the underpass is gone (the one remaining crossing is case 31). The series resistance is worked out from the drawing at the kit's high-corner values and placed in ``spice/access.sp``, which ``spice/ondalo.sp`` instantiates, so every RF row sees it at every corner.
+     - every RF row at every corner; ``make access``, which takes the drain resistance and the return inductance to four times their estimates (RF access of the drawn core, Sensitivity)
+   * - 16
+     - RF ground return. The far heads of the rppd resistors found vss only through 65 um of 1 um Metal1, single cuts and a 98 um Metal3 spine ending at a pin on the opposite edge, while every bench put vss on node 0. A return of just 50 pH leaves code 15 at -12.3 dB (90 GHz, tt).
+     - high
+     - Two vss pins sit on the RF edge, one outside each drain pin, and TopMetal1 straps and plates with via arrays on every level join them to the ring and to the far head of every rppd. The return resistance (0.53 ohm) and the loop inductance shared by both terminations are in ``spice/access.sp``.
+     - every RF row; ``make access``; ``make access-check`` for the return resistance (RF access of the drawn core, Resistance extraction)
+   * - 17
+     - RF pin pitch. da and db left the core on 0.4 um Metal5 lines 2.1 um apart, too close for the coupler and both drain inductors to land without leads that nothing simulated. Each added fF on a drain shifts its resonance by about 3.6 GHz.
+     - medium
+     - da and db are TopMetal1 pins 11.02 um apart, the pitch that the pair sets by itself, and each vss pin is 7.19 um outside its drain pin, where the inductor loop closes. A folded coupler is assumed whose inner legs arrive 11 um apart. The pitch and its reason are stated in RF access of the drawn core, Pin pitch. A wider pitch would add about 0.09 fF of route a micrometre to a drain that is 0.09 fF under its bound at slow_hot.
+     - rows drain_cutoff and drain_match of the term configuration (da 0.09 fF above db at every corner, ``signoff run signoff/term.toml``); ron_code15 and il_code0 on the extracted core
+   * - 18
+     - Glitch on a code step. b3 switched at the tree's output, so on the step 8 to 7 the output joined a half that still held tap 0, and ga dropped 54 mV below code 7 for some 100 ns (extracted, tt). No bench stepped the code.
+     - medium
+     - The tree is addressed in reflected Gray code, so an idle subtree holds the tap next to the selected one. The steps bench drives the control path alone through code steps at every corner (case 36 widened it).
+     - row step_excursion at every corner; the attempts in Design failures, Code-step glitch of the binary tree
+   * - 19
+     - Full-scale settling. After 0 to 15 ga needed 7.6 us to come within 1 mV and sat up to 1.8 mV above vref on the way, while the control bench reads the code 15 gate 39 us after its step. No settling time was stated.
+     - low
+     - The steps bench measures the settling of every step to a tenth of the new code's smaller level spacing. Rows of our own bound it at 1 us for a one-code step and 10 us for the steps 0 to 8, 0 to 15 and back.
+     - rows settle_one and settle_full at every corner
+   * - 20
+     - AM slope at code 1. The model took the slope of \|S21\| from its monotone cubic, and code 1 sits at the top of a 0.5 V stretch without any code, so there the model's slope was about half the simulated one at tt and a quarter at slow_cold. The code 1 AM noise was understated by 5.8 dB at tt and 12.6 dB at slow_cold.
+     - medium
+     - The model bench runs the element at 90 GHz with vref 5 mV below and above its value, and the AM noise takes its slope from that run. The model's slope is printed beside it, and the two agree within 1 % at codes 8 and 14 at every corner (model bench with the access, extracted).
+     - the model bench's noise figures at every corner; tests/test_model_bench.py, with a made-up termination whose code 1 follows a long gap
+   * - 21
+     - Untested model rows. The code behind err_low_db and err_high_db could be broken in six ways (abs dropped, min for max, the terminations swapped and others) without a single test failing.
+     - medium
+     - The model rows are tested on made-up element results with known offsets, with the worst code first or last in its group and of either sign. The offsets hold at 90 GHz only, so a row read at another frequency or averaged over the band fails as well.
+     - tests/test_model_bench.py
+   * - 22
+     - Weak compression tests. A reader that took the first five periods passed every test, because the test waveforms had no start-up, and the source amplitude went unchecked, although a factor of 2 in it moves P1dB by 3 dB.
+     - low
+     - The test waveforms start up exponentially over an offset. The compress post script fails a small-signal gain outside the passive range of code 0, which catches the amplitude.
+     - tests/test_compress.py; rows p1db and p1db_stretch
+   * - 23
+     - Term bench drive. The bench drove both drains with the same phase, so the 0.62 fF from drain to drain never showed, whereas the coupler drives them in quadrature.
+     - low
+     - Each drain was then driven alone with the other on its inductor. That reads Z11 only, and case 35 replaced it with the quadrature drive.
+     - ron_code15 (case 35)
+   * - 24
+     - Load on vref. vref feeds the buffer's pull-up as well as the string, with spikes at code steps, but the pins table listed it as a plain reference. Fed from 10 kohm, codes 0 to 14 would shift about 24 mV relative to code 15.
+     - low
+     - The current bench counts through every code and prints the vref current at each. A source impedance moves each code against its neighbour by the change of that current, largest from 14 to 15 (3.92 uA at fast_cold, current bench, extracted), so holding that shift to a tenth of the 60 mV step between them allows 1.53 kohm. The control bench runs a second core fed through 1.4 kohm.
+     - rows gate_low and gate_top at every corner, which judge both cores of the control bench
+   * - 25
+     - Slow power-up in the through state. The 10 ms ramps ran only at codes 8 and 15, so nothing showed how long code 0 looks like a load while the supplies come up.
+     - low
+     - Code 0 runs on the 10 ms ramps in both orders as well.
+     - row gate_peak at every corner, and code0_clear since case 38
+   * - 26
+     - Phase and step spread missing from the datasheet. From code 0 to code 15 the insertion phase turns by 22.4 degrees at tt, and the steps stray from equal dB by 0.16 dB rms at tt but by 1.33 dB rms at slow_cold.
+     - low
+     - ``make codes`` reads the sparam folders of a sign-off run and prints the insertion phase and \|S21\| at 90 GHz of every code and corner, with the spread about equal dB steps, as the datasheet's code tables.
+     - the code tables of ``make codes`` from the sign-off run in the README
+   * - 27
+     - Access in the element only. With the drain resistors and the shared return only in ``spice/ondalo.sp``, the element run sees them and the model's termination run does not. At the full budget that takes err_low_db to about 0.89 dB and err_high_db to 2.30 dB at fast_cold, against 0.5 and 1.5 dB.
+     - high
+     - The access values live in ``spice/access.sp`` alone, which both ``spice/ondalo.sp`` and the model bench's termination run instantiate and which the model reads. The model takes the access out of the termination run, then closes the coupler with one two-port load made of both terminations, the capacitance between the drains, the shared return and the two inductors. The inductor instances stay in ``spice/ondalo.sp``, so the model fault still moves the element alone.
+     - rows model_low and model_high at every corner (Design failures, Model rows with the RF access); the model fault of signoff/ondalo.toml
+   * - 28
+     - Mode tables that leave out the access. Once the access is added at its full budget, code 0 of the cascade loses 5.35 to 5.58 dB (target 5.0 dB) and the transfer switch 5.53 to 5.60 dB (target 5.5 dB), while code 15 of a single element at tt gets no deeper than -15.31 dB.
+     - high
+     - Not built yet. Planned: both mode tables recomposed with the access at its full budget, code 0 loss targets of 6.0 dB for both modes, and the stretch row printed as missed where it is.
+     - the cascade and transfer switch rows, once built
+   * - 29
+     - Phase margin into three tiles. If each tile keeps its own 1 pF, ctl carries about 3.2 pF where the buffer is compensated for 1 pF, an estimated 44 to 47 degrees at fast_hot.
+     - high
+     - Not built yet. Planned: the 1 pF moves from the gate network into ondalo_ctl, so ctl carries 1 pF however many tiles it drives, and the loop bench is run with the cascade's load on ctl before any tile is drawn.
+     - the cascade's phase-margin row, once built
+   * - 30
+     - CI time with the modes. Repeating the element's benches for the modes costs at least 101 CPU-minutes and takes CI from about 20 to about 33 minutes, before the steps bench is counted.
+     - medium
+     - Not built yet. Planned: CI runs the cascade's compression bench only at fast_hot and its power-up bench only at the two fast corners, its mismatch samples and other corners become make targets whose results are recorded, and each bench's CPU time is stated in its configuration.
+     - CI on a clean clone, once the modes are built
+   * - 31
+     - Contradictory access rules. With the pair in ABBA and both drain pins on the RF edge, the path of db has to cross the join of the A halves, so no drawing can have both no underpass and identical drain paths. The budget also asked for high-corner via values while quoting typical ones, and cut and square counts give no inductance.
+     - medium
+     - One crossing on via arrays is allowed if da and db stay within 0.3 ohm and 0.5 fF of each other. The A halves join on Metal5 over the B bars, and da and db come to 4.36 and 4.40 ohm. The tables use the kit's high-corner values, and the loop inductance comes from the rectangular-bar formula of Grover's Inductance Calculations with the mutual terms of the return.
+     - the drain, source and return tables of RF access of the drawn core; row drain_match of the term configuration
+
+Cases from the review of the RF access work
+-------------------------------------------
+
+Once the RF access, the Gray-coded tree, the steps bench and the model with the access had landed, the work was reviewed again, with benches re-run from the decks of a CI run at one corner, and a clean clone was run through CI. The failing cases keep the figures of the review. Figures of the fix and of the coverage name their run, and a row judged at every corner is judged in the sign-off run in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - Drain contacts left out. The drain tables began at the Metal1 stripes, and the device model has no series resistance of its own, so the 24 diffusion contacts of each drain (0.92 ohm at the high corner) were in no file. Magic's resistance extraction of the term cell gave 4.51 and 4.50 ohm where ``spice/access.sp`` held 3.36 and 3.40 ohm, and each source side adds about 0.8 ohm more.
+     - medium
+     - The drain tables count the contacts and the Metal1 inside the fingers, and a source table counts each termination's source side. ``spice/access.sp`` holds r_da 5.18 ohm and r_db 5.34 ohm. ``make access-check``, outside CI, runs Magic's resistance extraction of the term cell and prints it beside the file. The drains stay over their 3 ohm budget at 4.36 and 4.40 ohm, and the item is open in signoff/pending (access_drain_budget).
+     - every RF row; ``make access-check`` (5.361 and 5.471 ohm extracted against 5.18 and 5.34 ohm, RF access of the drawn core, Resistance extraction)
+   * - 33
+     - Half a return loop. The estimate took the straps and plates, minus their coupling to the drain path, and missed the run from the pins down to the rppd heads, which is about as large again.
+     - low
+     - l_return holds the whole loop, the forward run included, and takes the larger of the two terminations' loops (termination B, 12.7 pH). That is 2.7 pH over the 10 pH budget of the plan.
+     - the return inductance table of RF access of the drawn core; every RF row
+   * - 34
+     - Depth of code 15. The missed stretch row (-15.39 dB at tt) was put down to the access, but with no access at all code 15 reaches only -16.48 dB, and \|S21\| still drops by about 0.7 dB from code 14 to code 15 at every corner, so code 15 stops short of the match. The depth is set by how far the code 15 termination sits from 50 ohm at tt (63.8 ohm), and the 50 ohm floor at fast_cold holds it there.
+     - medium (stretch row)
+     - The termination was brought nearer a match by tuning the drain inductor to the load state (case 41), which meets the stretch row. The source rppd was not shortened and the returns were not separated, because ron_code15 at fast_cold is 0.43 ohm above its floor, which leaves no room for a shorter rppd. Three attempts are recorded.
+     - s21_code15_90_stretch (-16.69 dB at tt) and ron_code15 (50.43 ohm at fast_cold), ``signoff sim signoff/ondalo.toml sparam term`` at tt, slow_hot and fast_cold on the extracted core (Design failures, Drain inductor tuned to the through state)
+   * - 35
+     - Term bench with one drain at a time. That reads Z11 only, but the coupler drives the drains 90 degrees apart, and at code 15 Z12 is about -3.2 + 4.6j ohm at tt, mostly from the shared return, so the weaker quadrature sign gives 54.4 ohm at fast_cold where the bench printed 58.8 ohm.
+     - medium
+     - The term bench drives both drains at once, 90 degrees apart, once with db leading and once lagging, and r_code15_ohm is the lowest of the two terminations over both signs.
+     - row ron_code15 at every corner (54.9 ohm at tt and 50.35 ohm at fast_cold with 205 pH, ``signoff sim signoff/ondalo.toml term`` at each corner, extracted core)
+   * - 36
+     - Leaving code 0. The buffer's first stage sits in saturation at code 0, and on the step to code 1 ga swings up to 775 mV although code 1 is 500 mV, 0.56 of a step at tt and 0.70 at slow_cold, and settles in 1.3 to 2.6 us. The steps bench's four steps all toggled the top Gray bit alone and left code 0 only for 15, so it never showed this.
+     - high (rows of our own)
+     - A diode-connected hv nMOS from x to out (MNC) holds the first stage's output near its working level at code 0 and is off at codes 1 to 15. The pull-up is 4 uA, MN6 has four fingers and the tail is 1.9 uA. The steps bench runs every one-code step up and down plus 0 to 8, 0 to 15 and their reverse, each starting from its own operating point.
+     - rows step_excursion, settle_one and settle_full at every corner; the attempts in Design failures, Steps out of code 0
+   * - 37
+     - Steps that toggle g0. Each of them pulls the tap down by 135 to 230 mV for a moment, so ga first heads the wrong way, by up to 0.71 of a step at tt (5 to 4).
+     - high (rows of our own)
+     - g0 and g0b come from two equal final inverters, so they switch together, and the bit inverters are 1.8 um wide. The two lines of each level lie in adjacent bus slots with matched pMOS gate risers, and vss shields run under the tree tracks and the bit band, so both lines couple alike into the tree.
+     - row step_excursion at every corner; the attempts in Design failures, Steps of the lowest Gray bit
+   * - 38
+     - Code 0 gate on a slow power-up. With vref first on a 10 ms ramp the tap rises with vref while the tree has no supply, so ga at code 0 reaches 0.627 V at fast_hot, above code 2, and stays above 0.3 V for 1.2 ms. Only the gate peak was judged.
+     - low
+     - At code 0 the power-up bench reports the total time ga spends over the code 1 level and the last moment it is there, both measured from vdd crossing 3.0 V. A row of our own asks for 10 us or less.
+     - row code0_clear at every corner, on the 1 us and 10 ms ramps in both orders
+   * - 39
+     - Model rows that can't see the access. Element and model take the same access file, so deleting the access from ``spice/ondalo.sp`` leaves the model rows at 0.352 and 1.084 dB at tt, inside their bounds.
+     - medium
+     - Rows of our own, model_low_composition and model_high_composition, bound the same two figures at 0.05 dB. The access fault (tests/faults/access_left_out.patch) leaves the access out of ``spice/ondalo.sp``. These rows check how the blocks are put together, and ``make access-check`` checks the access values (case 32).
+     - rows model_low_composition and model_high_composition at every corner; the access fault of signoff/ondalo.toml, caught by model_low_composition
+   * - 40
+     - CI running out of time. Each corner of the power-up bench held six transients of 10 ms with the step capped at 0.5 us, roughly 4 minutes apiece, and on a clean clone all five corners ran into the bench's 30-minute limit. The run ended in SIGNOFF FAIL after 46 minutes, having used 235 CPU-minutes.
+     - high
+     - A 10 ms ramp is quasi-static, so the step limit follows the ramp (5 us) and the bench keeps only the runs that a row reads. Each bench's CPU time at tt is stated above it in signoff/ondalo.toml, and the README states the time of CI on a clean clone, which must stay under 150 CPU-minutes.
+     - CI on a clean clone (the sign-off run in the README); the step limits tried in Design failures, Power-up bench past the CI time
+   * - 41
+     - Inductor tuned to the through state. The 205 pH inductor resonated the drain in cutoff (15.1 fF), where the reflection is close to 1 whatever its phase. What matters is the load state, where at tt the device and its access appear as 66 ohm shunted by 11.6 fF, and with 205 pH Z11 stayed at 62.7 + 8.2j ohm.
+     - medium (stretch row)
+     - The term bench takes the inductor out at code 15 and prints the load state's capacitance at the pins (c_load15_ff, 9.67 fF at tt), and the inductor is 320 pH, against 323 pH for resonance. Code 15 at 90 GHz at tt went from -14.75 to -16.69 dB over three recorded attempts (205, 270 and 320 pH). ``make taps`` was run again with the new inductor, and the taps were kept.
+     - rows s21_code15_90_stretch, ron_code15, il_code0 and rl_min at every corner; Design failures, Drain inductor tuned to the through state, and DAC taps, attempt 4

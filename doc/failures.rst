@@ -6,7 +6,7 @@ Each failure met while building the element is kept here with its cause and fix.
 Drain inductor sized for a guessed capacitance
 ----------------------------------------------
 
-The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor became 210 pH (all schematic). On the extracted core the term bench measures 12.7 fF on da and 11.8 fF on db at tt (``signoff run signoff/ondalo_core.toml``), below the estimate, because the gates float behind their 40 kohm resistors at 90 GHz and the drawn drains run on narrow Metal5. The inductor became 255 pH, for the mean of 12.3 fF, and it follows the drawn drains since (205 pH today, layout document, Drain capacitance). The term bench prints the drain capacitance at code 0 (c_drain_ff), so a change of device or wiring shows at once.
+The first netlists used 220 pH, sized for about 14 fF of drain. The term bench then measured 10.85 fF in cutoff at tt (device plus 3 fF of leaf wiring), which wants 290 pH at 90 GHz. Adding the estimated core wiring of 4 fF on each drain raised the total to 15.0 fF, so the inductor became 210 pH (all schematic). On the extracted core the term bench measures 12.7 fF on da and 11.8 fF on db at tt (``signoff run signoff/ondalo_core.toml``), below the estimate, because the gates float behind their 40 kohm resistors at 90 GHz and the drawn drains run on narrow Metal5. The inductor became 255 pH, for the mean of 12.3 fF, and it followed the drawn drains (205 pH with the RF access) until it was tuned to the load state (320 pH, see Drain inductor tuned to the through state below). The term bench prints the drain capacitance at code 0 (c_drain_ff), so a change of device or wiring shows at once.
 
 Bench file names lost their code
 --------------------------------
@@ -21,7 +21,7 @@ With a 2 us step limit the 10 ms run (tt, code 8, vdd first) stopped at 15.3 ms 
 Power-up bench past the CI time
 -------------------------------
 
-The 0.5 us step limit above made each 10 ms run 40,200 points, about 4 minutes on the extracted core, and the bench ran six of them a corner. On a clean clone every corner reached the bench's 30-minute time-out, gate_peak and start_up had no value, and the run ended SIGNOFF FAIL after 46 minutes and 235 CPU-minutes. A 10 ms ramp is quasi-static, so the step limit now follows the ramp and the simulator refines where the circuit moves. At 10 us (a thousandth of the ramp) slow_cold stopped with "timestep too small" at b0 (code 0, vref first) as the bit inverters woke. At 4, 5 and 8 us that run gave the code 0 peak within 1 mV (0.448 V), and 5 us is used, about 4,000 points and 10 s a run. The bench keeps only the runs that a row reads (codes 0, 8 and 15 in both orders, and code 1 for its level) and takes 105 s a corner at tt. Over the five corners it gives the gate peak (1.202 V at fast_cold) and the start-up errors (0.004 to 0.026 mV) of the README's sign-off run, which used 0.5 us (``signoff sim signoff/ondalo.toml powerup`` at the five corners, extracted core).
+The 0.5 us step limit above made each 10 ms run 40,200 points, about 4 minutes on the extracted core, and the bench ran six of them a corner. On a clean clone every corner reached the bench's 30-minute time-out, gate_peak and start_up had no value, and the run ended SIGNOFF FAIL after 46 minutes and 235 CPU-minutes. A 10 ms ramp is quasi-static, so the step limit now follows the ramp and the simulator refines where the circuit moves. At 10 us (a thousandth of the ramp) slow_cold stopped with "timestep too small" at b0 (code 0, vref first) as the bit inverters woke. At 4, 5 and 8 us that run gave the code 0 peak within 1 mV (0.448 V), and 5 us is used, about 4,000 points and 10 s a run. The bench keeps only the runs that a row reads (codes 0, 8 and 15 in both orders, and code 1 for its level) and takes 124 s a corner at tt. Over the five corners it gives the gate peak (1.202 V at fast_cold) and the start-up errors (0.004 to 0.026 mV) of the README's sign-off run, which used 0.5 us (``signoff sim signoff/ondalo.toml powerup`` at the five corners, extracted core).
 
 Channel spread smaller than planned
 -----------------------------------
