@@ -1,13 +1,17 @@
-Ondalo tap choice: |S21| at 90 GHz against the gate voltage, termination and gate network
+Ondalo tap choice: |S21| at 90 GHz against the gate voltage, termination, gate network and RF access
 .include ../spice/coupler.sp
 .include ../spice/ind_drain.sp
+.include ../spice/access.sp
 
 * The gate network is driven from a bench source in place of the buffer,
-* so the gates still float at 90 GHz behind their resistors.
+* so the gates still float at 90 GHz behind their resistors. The pair sits
+* behind the RF access, as in the element, with its ground on the access's
+* core side.
 .param step=0
-vctl ctl 0 {vref*step/120}
-xgn ctl ga gb 0 gatenet
-xterm da db ga gb 0 term
+vctl ctl tvss {vref*step/120}
+xgn ctl ga gb tvss gatenet
+xterm term_da term_db ga gb tvss term
+xaccess da db 0 term_da term_db tvss access
 xla da 0 ind_drain
 xlb db 0 ind_drain
 xcoupler p1 da db p2 coupler

@@ -118,7 +118,7 @@ Every row that needed more than one try is recorded here with the change, the fi
      - rise_max_db -0.167 dB (slow_cold), fall_min_db 0.845 dB (tt), extracted
      - ``make taps``, then the sign-off run in the README
    * - 4
-     - ``make taps`` again with the access and its contacts and the 320 pH inductor (2026-12-23). It proposes 51 7 5 5 4 5 4 5 5 4 5 5 5 5 5, up to three units from attempt 2 at a tap, with its smallest fall 0.215 dB at slow_cold. Attempt 2 was kept, because every step row is met with it.
+     - ``make taps`` again with the access and its contacts and the 320 pH inductor (2026-12-23). The taps bench then still had no RF access, and proposed 51 7 5 5 4 5 4 5 5 4 5 5 5 5 5, up to three units from attempt 2 at a tap. With the access file added to the taps bench (its code 15 at tt, -16.69 dB, is then the element's) it proposes 50 6 5 5 4 4 4 5 4 5 5 5 5 7 6, within one unit of attempt 2 at every tap, with its smallest fall 0.196 dB at slow_cold. Attempt 2 was kept, because every step row is met with it.
      - rise_max_db -0.196 dB (slow_cold), fall_min_db 0.799 dB (tt), extracted
      - ``make taps``, and ``signoff sim signoff/ondalo.toml sparam`` at the five corners without mismatch samples
 
