@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .model import read_access, spice_number
+from .model import logical_lines, read_access, spice_number
 from .wrdata import DataError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,28 +46,6 @@ class Termination(NamedTuple):
 
 
 # Reading
-
-def logical_lines(path):
-    """(line number, text) of a SPICE file with + continuations joined and comments dropped."""
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from None
-
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise DataError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
 
 def read_network(path):
     """Resistors (node, node, ohm) and devices of a flat netlist that Magic's ext2spice wrote."""

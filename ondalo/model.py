@@ -201,8 +201,12 @@ def spice_number(text):
     return float(mantissa) * SUFFIXES.get((suffix or "").lower(), 1.0)
 
 
-def subckt_line(path, name):
-    """The .subckt line of one subcircuit with its + continuations joined and comments removed."""
+def logical_lines(path, inline_comments=False):
+    """(line number, text) of a SPICE file with + continuations joined and comment lines dropped.
+
+    With inline_comments, whatever follows ; or $ on a line is dropped as well, as the
+    project's hand-written files need. Magic's netlists carry no inline comments.
+    """
     try:
         with open(path) as stream:
             text = stream.read()
@@ -210,16 +214,24 @@ def subckt_line(path, name):
         raise DataError(f"{path}: {error.strerror}") from None
 
     lines = []
-    for line in text.splitlines():
-        line = re.split(r"[;$]", line)[0].strip()
+    for number, line in enumerate(text.splitlines(), 1):
+        if inline_comments:
+            line = re.split(r"[;$]", line)[0]
+        line = line.strip()
         if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+"):
+            if not lines:
+                raise DataError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
-            lines.append(line)
+            lines.append((number, line))
+    return lines
 
-    for line in lines:
+
+def subckt_line(path, name):
+    """The .subckt line of one subcircuit with its + continuations joined and comments removed."""
+    for _, line in logical_lines(path, inline_comments=True):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return line
