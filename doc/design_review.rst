@@ -264,7 +264,7 @@ Once the RF access, the Gray-coded tree, the steps bench and the model with the 
      - At code 0 the power-up bench reports the total time ga spends over the code 1 level and the last moment it is there, both measured from vdd crossing 3.0 V. A row of our own asks for 10 us or less.
      - row code0_clear at every corner, on the 1 us and 10 ms ramps in both orders
    * - 39
-     - Model rows that can't see the access. Element and model take the same access file, so deleting the access from ``spice/ondalo.sp`` leaves the model rows at 0.352 and 1.084 dB at tt, inside their bounds.
+     - Model rows that can't see the access. Element and model take the same access file, so deleting the access from ``spice/ondalo.sp`` left the model rows at 0.352 and 1.084 dB at tt, inside their bounds, with the 205 pH inductor of that time. With the 320 pH inductor the same slip gives 0.70 to 0.77 dB on codes 0 to 12 (the access fault in the sign-off run in the README), which model_low would also catch, but the margin depends on the tuning.
      - medium
      - Rows of our own, model_low_composition and model_high_composition, bound the same two figures at 0.05 dB. The access fault (tests/faults/access_left_out.patch) leaves the access out of ``spice/ondalo.sp``. These rows check how the blocks are put together, and ``make access-check`` checks the access values (case 32).
      - rows model_low_composition and model_high_composition at every corner; the access fault of signoff/ondalo.toml, caught by model_low_composition

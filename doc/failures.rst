@@ -21,7 +21,7 @@ With a 2 us step limit the 10 ms run (tt, code 8, vdd first) stopped at 15.3 ms 
 Power-up bench past the CI time
 -------------------------------
 
-The 0.5 us step limit above made each 10 ms run 40,200 points, about 4 minutes on the extracted core, and the bench ran six of them a corner. On a clean clone every corner reached the bench's 30-minute time-out, gate_peak and start_up had no value, and the run ended SIGNOFF FAIL after 46 minutes and 235 CPU-minutes. A 10 ms ramp is quasi-static, so the step limit now follows the ramp and the simulator refines where the circuit moves. At 10 us (a thousandth of the ramp) slow_cold stopped with "timestep too small" at b0 (code 0, vref first) as the bit inverters woke. At 4, 5 and 8 us that run gave the code 0 peak within 1 mV (0.448 V), and 5 us is used, about 4,000 points and 10 s a run. The bench keeps only the runs that a row reads (codes 0, 8 and 15 in both orders, and code 1 for its level) and takes 124 s a corner at tt. Over the five corners it gives the gate peak (1.202 V at fast_cold) and the start-up errors (0.004 to 0.026 mV) of the README's sign-off run, which used 0.5 us (``signoff sim signoff/ondalo.toml powerup`` at the five corners, extracted core).
+The 0.5 us step limit above made each 10 ms run 40,200 points, about 4 minutes on the extracted core, and the bench ran six of them a corner. On a clean clone every corner reached the bench's 30-minute time-out, gate_peak and start_up had no value, and the run ended SIGNOFF FAIL after 46 minutes and 235 CPU-minutes. A 10 ms ramp is quasi-static, so the step limit now follows the ramp and the simulator refines where the circuit moves. At 10 us (a thousandth of the ramp) slow_cold stopped with "timestep too small" at b0 (code 0, vref first) as the bit inverters woke. At 4, 5 and 8 us that run gave the code 0 peak within 1 mV (0.448 V), and 5 us is used, about 4,000 points and 10 s a run. The bench keeps only the runs that a row reads (codes 0, 8 and 15 in both orders, and code 1 for its level) and takes 124 s a corner at tt. Over the five corners it gave the gate peak (1.202 V at fast_cold) and the start-up errors (0.004 to 0.026 mV) of the sign-off run of commit "Loaded-coupler model, its command bench with the control path's noise, and the model fault", which used 0.5 us, on the buffer of that time (``signoff sim signoff/ondalo.toml powerup`` at the five corners, extracted core).
 
 Channel spread smaller than planned
 -----------------------------------
