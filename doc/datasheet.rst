@@ -1105,7 +1105,7 @@ The fits at tt show how the terminations move with the code. The gate column is 
 
 The model and the element agree this closely because they read the same core and the same access file. The model rows therefore check how the blocks are put together, and ``make access-check`` checks the access values. A slip in what the model does not read moves the element alone, and the planted faults below are caught that way.
 
-Between the codes the model interpolates each termination's R and C in the gate voltage. Its fine gate sweep, its comparison with the taps bench and its spectra over the band are kept in Long records. They come from a run of an earlier drawing without the RF access and have not been run again on this one.
+Between the codes the model interpolates each termination's R and C in the gate voltage. Its fine gate sweep, its comparison with the taps bench and its spectra over the band are kept in Long records. They were run again on this drawing, at commit 76c2879 in the clone of the final CI run, whose sign-off figures equal those of 57f74e4. The model's \|S21\| rises nowhere in the fine sweep, it stays within 0.49 dB below and 0.08 dB above the taps bench, and within 0.05 dB of the element over the whole band. The 100 mismatch samples of ``make mismatch`` from the same clone all meet every row of the sparam bench.
 
 .. image:: model_vs_extracted.png
    :alt: Model against the extracted element

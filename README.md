@@ -110,7 +110,7 @@ The test command, which CI runs, is `make check`.
 | `make access` | sweeps the drain resistance and the return inductance to four times the values of spice/access.sp at tt and slow_hot and prints code 0 and code 15 at 90 GHz, outside CI |
 | `make access-check` | runs Magic's resistance extraction of the term cell into build/access-check and prints each drain's, source side's and return's resistance beside the values of spice/access.sp, outside CI |
 
-`.ci/run` installs what CI needs (make and patch from Debian when missing, and the Python packages), checks that the EDA tools and the kit are there, and runs `make check` on every landing. On a clean clone with an empty HOME it took 10.3 minutes on 8 cores and 56.3 CPU-minutes (the user time of `time .ci/run`; 2026-12-23, commit 57f74e4), most of it ngspice on the extracted core, and every figure of its ondalo run equals those of the results table above. The CPU time of each bench at tt is given in signoff/ondalo.toml. On a machine of 2 cores that CPU time would take about half an hour, which was not run.
+`.ci/run` installs what CI needs (make and patch from Debian when missing, and the Python packages), checks that the EDA tools and the kit are there, and runs `make check` on every landing. On a clean clone with an empty HOME it took 10.3 minutes on 8 cores and 56.3 CPU-minutes (the user time of `time .ci/run`; 2026-12-23, commit 57f74e4), most of it ngspice on the extracted core, and every figure of its ondalo run equals those of the results table above. The same run at commit 76c2879, which changed only documents and the taps bench, gave the same figures and faults in 10.9 minutes and 57.7 CPU-minutes. The CPU time of each bench at tt is given in signoff/ondalo.toml. On a machine of 2 cores that CPU time would take about half an hour, which was not run.
 
 ## Layout of the project
 
