@@ -10,7 +10,7 @@ A 3-dB backward coupled-line coupler takes the test signal at p1 (coupler port I
 
 The drain inductor (320 pH) is tuned to the load state. At code 15 the drain looks like a resistance in parallel with about 9.6 fF at tt, and the inductor resonates that capacitance near 90 GHz, so the code 15 termination is nearly real. In the through state a reflection stays close to 1 in magnitude whatever its phase, so the inductor is detuned there at little cost.
 
-The gate voltage comes from the core's own control path. A string of 120 equal rhigh units between vss and vref feeds a tree of hv transmission gates, and the code bits b3 to b0 pick one of 16 taps. The tree is addressed in reflected Gray code, so an idle subtree always holds the tap next to the selected one and a code step does not pass through a third code. An hv two-stage Miller amplifier wired as a follower copies the tap onto ctl. Its output stage pulls up from vref, so the buffer can't drive the gate above vref, and a diode from its first stage's output to ctl keeps that stage out of saturation at code 0. Two 40 kohm rhigh resistors carry ctl to the two gates (ga and gb), with 1 pF on ctl. At 90 GHz the gates float behind those resistors.
+The gate voltage comes from the core's own control path. A string of 120 equal rhigh units between vss and vref feeds a tree of hv transmission gates, and the code bits b3 to b0 pick one of 16 taps. The tree is addressed in reflected Gray code, so an idle subtree always holds the tap next to the selected one, and a code step whose bits switch together with fast edges does not pass through a third code (section Switching). An hv two-stage Miller amplifier wired as a follower copies the tap onto ctl. Its output stage pulls up from vref, so the buffer can't drive the gate above vref, and a diode from its first stage's output to ctl keeps that stage out of saturation at code 0. Two 40 kohm rhigh resistors carry ctl to the two gates (ga and gb), with 1 pF on ctl. At 90 GHz the gates float behind those resistors.
 
 The taps are not equally spaced in voltage. From vss upwards the string's segments are 50, 6, 5, 5, 4, 4, 5, 4, 5, 5, 4, 6, 5, 6 and 6 units, so code 1 sits at 0.50 V, near the device threshold, and code 15 at vref. They were chosen from a sweep of \|S21\| against the gate voltage on the extracted termination (``make taps``), so that \|S21\| at 90 GHz falls in nearly equal dB steps at tt and never rises from one code to the next at any corner.
 
@@ -60,7 +60,7 @@ Pins
      - 1.2 V. The top of the string and the gate voltage at code 15. It also feeds the buffer's pull-up, so its current changes with the code and peaks at code steps, and its source impedance must be 1.53 kohm or less (section Control-path current and vref).
    * - b3 to b0
      - digital in, vdd levels
-     - Attenuation code, b3 the most significant bit. Code 0 is the through and code 15 the load.
+     - Attenuation code, b3 the most significant bit. Code 0 is the through and code 15 the load. A step passes through no third code when the bits switch together with fast edges (the steps bench uses 100 ps through 1 kohm). With slow edges, such as 100 ns, a step that moves several bits at once (7 to 8) passes through lower codes.
 
 Inside the element, da and db join the core's drains through the access to coupler ports II and III and to the inductors.
 
@@ -773,6 +773,8 @@ The steps bench drives the control path alone, the extracted dac, buffer, gate n
 
 The largest excursion in millivolts is the overshoot of the step 0 to 8 past code 8 at every corner, which is 0.046 to 0.065 of that step. Every one-code step stays within 0.077 of its step.
 
+These rows hold for the bench's 100 ps bit edges. The Gray selects come from transmission-gate exclusive-ors of the bit pins and their inverters, so while the bits move slowly the selects pass through mid levels and the tree briefly joins other taps. With slow edges, such as 100 ns, a step that moves several bits at once (7 to 8, where b0 to b2 fall as b3 rises) takes ga down through lower codes before it reaches the new level. The excursion grows with the edge time. This was seen in runs of the steps deck at tt with only the edges changed, which the bench does not run.
+
 At code 0 the power-up bench reports how long ga stays above code 1's level and when it is last above it, measured from vdd reaching 3.0 V, on 1 us and 10 ms ramps in both supply orders. Every run starts from all nodes at 0 V. A negative time is before vdd reaches 3.0 V. The peak is the highest code 0 gate voltage of the run.
 
 .. list-table:: Code 0 gate at power-up, time above code 1's level and last time above it, powerup bench, same run
@@ -816,6 +818,8 @@ At code 0 the power-up bench reports how long ga stays above code 1's level and 
      - 515.45 us, last at -7610.48 us, peak 0.628 V
 
 On 1 us ramps ga passes above code 1's level for 0.10 to 0.34 us as the supplies come up, and is below it for good at most 2.33 us after vdd reaches 3.0 V (code0_clear, slow_cold). On 10 ms ramps with vref first, the tap follows vref while the tree has no supply yet. At slow_hot and fast_hot ga then sits above code 1's level for 270.16 and 515.45 us, but all of it more than 7.4 ms before vdd reaches 3.0 V.
+
+The code0_clear bound holds on the bench's 1 us and 10 ms ramps only. On 1 ms ramps with vdd first, at slow_cold, ga rises above code 1's level while vref ramps, long after vdd reaches 3.0 V. As vref passes about 0.65 V, ctl rises with the buffer's first-stage output (x) until the output stage pulls ctl back down. Once vref is up, ga stays below code 1's level, and the gate stays far below its 1.32 V rating throughout. This was seen in a run of the power-up deck with only the ramps changed, which the bench does not run.
 
 Control-path current and vref
 -----------------------------

@@ -278,3 +278,8 @@ Once the RF access, the Gray-coded tree, the steps bench and the model with the 
      - medium (stretch row)
      - The term bench takes the inductor out at code 15 and prints the load state's capacitance at the pins (c_load15_ff, 9.67 fF at tt), and the inductor is 320 pH, against 323 pH for resonance. Code 15 at 90 GHz at tt went from -14.75 to -16.69 dB over three recorded attempts (205, 270 and 320 pH). ``make taps`` was run again with the new inductor, and the taps were kept.
      - rows s21_code15_90_stretch, ron_code15, il_code0 and rl_min at every corner; Design failures, Drain inductor tuned to the through state, and DAC taps, attempt 4
+   * - 42
+     - Statements wider than their runs. code0_clear and the clean Gray steps were stated without the benches' ramps and edges, and the layout document still gave the stretch row as missed.
+     - low
+     - The statements name their ramps and edges.
+     - datasheet, Switching

@@ -319,7 +319,7 @@ The access file
 
 The drains miss their budget by 1.36 and 1.40 ohm, and 1.0 ohm of each is the contacts and the Metal1 in the fingers, which no change of the wiring removes. Every cut that is added to the wiring brings pad edge with it, and Magic's extraction rules count the fringe of every metal along that edge, about 0.16 fF for each micrometre over the five metals, while the cuts grow only with the area. The devices, their drain stripes and the Metal1 pads hold 14.8 fF of da at slow_hot, and the stacks, the join, the TopVia1 array and the pin take 3.1 fF more, which leaves 0.09 fF to the 18 fF bound. Six columns of cuts on every half would take about 0.45 ohm off each drain, but bring da to 18.20 fF and db to 18.01 fF at slow_hot (Magic extractions of the same script, one with wider pads and one with the wiring above the Metal1 pads left out, with the device part of the signoff run). Cuts on the drain stripes over the fingers cost still more for each ohm (Design failures, the drain attempt table).
 
-The loop of termination B is 2.7 pH over the 10 pH budget, because its run from the pin down to RSB is 16 um long and 12.7 um from the straps. The code 15 stretch row, which needs about half the budgets, is missed at tt (section RF rows with the access in place).
+The loop of termination B is 2.7 pH over the 10 pH budget, because its run from the pin down to RSB is 16 um long and 12.7 um from the straps. With these access values and the 320 pH drain inductor the code 15 stretch row is met at tt, at -16.68 dB in the sign-off run of commit 57f74e4 (Ondalo datasheet, Electrical characteristics).
 
 Resistance extraction
 ---------------------
@@ -483,9 +483,9 @@ The element's RF rows were run on the extracted core with the access values of t
      - 0.0006
      - 0.0001
 
-The code 15 stretch row is missed at -15.39 dB at tt. The sparam bench with its 20 mismatch samples was not run on this drawing. On the drawing before it (4.38 and 4.23 ohm, 210 pH, and the DAC tree before its Gray code) the samples gave a return loss of at least 21.17 dB, a largest rise of -0.657 dB, code 15 at 90 GHz from -14.98 to -15.15 dB and a smallest fall of 0.589 dB at tt.
+With those values the code 15 stretch row was missed at -15.39 dB at tt. The sparam bench with its 20 mismatch samples was not run on this drawing. On the drawing before it (4.38 and 4.23 ohm, 210 pH, and the DAC tree before its Gray code) the samples gave a return loss of at least 21.17 dB, a largest rise of -0.657 dB, code 15 at 90 GHz from -14.98 to -15.15 dB and a smallest fall of 0.589 dB at tt.
 
-The ron_code15 figures in the table come from the term bench as it was then, which drove each drain alone. The term bench now drives both drains at once, 90 degrees apart, with db first leading and then lagging da, because the coupler drives them that way. Each termination's 1/Re(I/V) at its own drain is read for both signs, and r_code15_ohm is the lowest of the four. With the access values of this document the sparam and term benches were run on the extracted core with ``signoff sim signoff/ondalo.toml sparam --corner tt`` and ``signoff sim signoff/ondalo.toml term --corner tt`` and then ``--corner fast_cold``. The other corners have not been run on these values.
+The ron_code15 figures in the table come from the term bench as it was then, which drove each drain alone. The term bench now drives both drains at once, 90 degrees apart, with db first leading and then lagging da, because the coupler drives them that way. Each termination's 1/Re(I/V) at its own drain is read for both signs, and r_code15_ohm is the lowest of the four. With the access values of this document and the 205 pH inductor of that time, the sparam and term benches were run on the extracted core with ``signoff sim signoff/ondalo.toml sparam --corner tt`` and ``signoff sim signoff/ondalo.toml term --corner tt`` and then ``--corner fast_cold``. The other corners have not been run on these values.
 
 .. list-table:: RF rows with the access values of this document, extracted core
    :header-rows: 1

@@ -57,10 +57,12 @@ Every figure below comes from the extracted layout: each bench simulates the fla
 | Bare channel at the code 15 gate (printed only) | 30 ohm or more, gates nothing | 36.8 ohm | fast_cold |
 | Model \|S21\| at 90 GHz against the extracted element, codes 0 to 12 | at most 0.5 dB, and 0.05 dB (ours) | 0.0013 dB | slow_hot |
 | Model \|S21\| at 90 GHz against the extracted element, codes 13 to 15 | at most 1.5 dB, and 0.05 dB (ours) | 0.0016 dB | slow_cold |
-| Step excursion, every one-code step and 0 to 8, 0 to 15 and back (ours) | at most 0.5 of a step | 0.077 | fast_hot |
+| Step excursion, every one-code step and 0 to 8, 0 to 15 and back, bits with 100 ps edges through 1 kohm (ours) | at most 0.5 of a step | 0.077 | fast_hot |
 | Settling of a one-code step (ours) | at most 1 us | 0.949 us | slow_hot |
 | Settling of 0 to 8, 0 to 15 and back (ours) | at most 10 us | 1.59 us | slow_cold |
-| Code 0 gate below code 1's level after vdd reaches 3.0 V (ours) | within 10 us | 2.33 us | slow_cold |
+| Code 0 gate below code 1's level after vdd reaches 3.0 V, power-up bench's 1 us and 10 ms ramps (ours) | within 10 us | 2.33 us | slow_cold |
+
+The step rows and the code 0 row hold for their benches' bit edges and ramps. A code step passes through no third code when the bits switch together with fast edges, as on the steps bench. With slow edges, such as 100 ns, a step that moves several bits at once (7 to 8) passes through lower codes. On 1 ms ramps with vdd first, at slow_cold, the code 0 gate rises above code 1's level while vref ramps, long after vdd reaches 3.0 V, and is below it once vref is up. Both cases were seen in runs of the steps deck at tt and the power-up deck at slow_cold with only the edges or the ramps changed. No bench runs them, and the datasheet (Switching) gives their cause.
 
 Four planted faults are caught on the extracted core, each a patch that the sign-off run applies to a copy. The control-path fault (b3 and b3b exchanged in the DAC schematic and layout) puts the code 0 gate at 1.19 to 1.20 V. The model fault (the second drain inductor of `spice/ondalo.sp` copied from the first, so both sit on da) moves the element 1.25 to 1.42 dB away from the model, which does not read that file. The access fault (the RF access left out of `spice/ondalo.sp`) moves it 0.70 to 0.77 dB away, against our row of 0.05 dB, because the model's terminations still see the access. The layout fault (MA's source strap drawn across its rppd) takes fast_cold code 15 to 30.9 ohm.
 
